@@ -1,0 +1,1 @@
+"""assaysense read column measurement"""

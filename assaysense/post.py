@@ -1,0 +1,168 @@
+"""Column bench figures"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, stimulus
+from .measure import MeasureError
+from .waveform import WaveformError, read_wrdata
+
+# DOUT is sampled this long after each read cycle starts
+SAMPLE_AT = 9.8e-9
+
+CPU_LINE = re.compile(r"^Total analysis time \(seconds\) = *([0-9.eE+-]+)", re.MULTILINE)
+
+
+class PostError(Exception):
+    pass
+
+
+def supply(wave):
+    return float(np.median(wave["vdd"]))
+
+
+def cpu_seconds(log):
+    """ngspice's analysis CPU time, as rusage prints it into the run log."""
+    try:
+        text = Path(log).read_text()
+    except OSError as error:
+        raise PostError(f"{log}: cannot read ({error.strerror})") from error
+    found = CPU_LINE.findall(text)
+    if not found:
+        raise PostError(f"{log}: no 'Total analysis time' line from rusage")
+    return float(found[-1])
+
+
+def cycle_window(index):
+    start = index * stimulus.PERIOD
+    return start, start + stimulus.PERIOD
+
+
+def check_reads(wave, bench, reads):
+    """Raise unless DOUT holds the expected bit at the end of each listed read."""
+    instants = [index * stimulus.PERIOD + SAMPLE_AT for index, _ in reads]
+    bits = measure.decode(wave.time, wave["dout"], instants, supply(wave) / 2)
+    for (index, want), bit in zip(reads, bits):
+        cycle = bench.cycles[index]
+        if bit != want:
+            raise PostError(
+                f"read of r{cycle.row}c{cycle.column} in cycle {index} gave {bit}, expected {want}")
+
+
+def access(wave, bench):
+    half = supply(wave) / 2
+    t = wave.time
+
+    # Skip the first read, which only sets DOUT to the opposite value
+    reads = stimulus.expected_reads(bench.cycles, bench.state)[1:]
+    check_reads(wave, bench, reads)
+
+    figures = {}
+    delays = {}
+    separations = []
+    for index, bit in reads:
+        start, end = cycle_window(index)
+        word_line = f"wl{bench.cycles[index].row}"
+        edge = "rise" if bit else "fall"
+        rise = measure.cross(t, wave[word_line], half, "rise", start, end, name=word_line)
+        dout = measure.cross(t, wave["dout"], half, edge, rise, end, name="DOUT")
+        sae = measure.cross(t, wave["sae"], half, "rise", start, end, name="SAE")
+        delays[f"t_wl_dout_read{bit}_ns"] = (dout - rise) * 1e9
+        separations.append((sae - rise) * 1e9)
+
+    figures.update(delays)
+    figures["t_wl_dout_ns"] = measure.worst(delays)[1]
+    figures["t_ws_ns"] = min(separations)
+    return figures
+
+
+def energy(wave, bench):
+    vdd = supply(wave)
+    reads = stimulus.expected_reads(bench.cycles, bench.state)[1:]
+    check_reads(wave, bench, reads)
+
+    # Take whole cycles, so each holds the restore of the read before it
+    energies = {}
+    for index, bit in reads:
+        start, end = cycle_window(index)
+        joules = measure.supply_energy(wave.time, wave["i(vvdd)"], vdd, start, end)
+        energies[f"e_read{bit}_pj"] = joules * 1e12
+
+    figures = dict(energies)
+    figures["e_read_pj"] = measure.worst(energies)[1]
+    return figures
+
+
+def checkerboard(wave, bench):
+    half = supply(wave) / 2
+    t = wave.time
+
+    # Sample DOUT at the end of every read
+    reads = stimulus.expected_reads(bench.cycles, bench.state)
+    instants = [index * stimulus.PERIOD + SAMPLE_AT for index, _ in reads]
+    expected = [bit for _, bit in reads]
+    bits = measure.decode(t, wave["dout"], instants, half)
+    margin = measure.margins(t, wave["dout"], instants, expected, half)
+
+    # Find the closest PRE_B and word line edges of every cycle
+    separations = []
+    for index, cycle in enumerate(bench.cycles):
+        start, end = cycle_window(index)
+        word_line = f"wl{cycle.row}"
+        pre_rise = measure.cross(t, wave["pre_b"], half, "rise", start, end, name="PRE_B")
+        wl_rise = measure.cross(t, wave[word_line], half, "rise", start, end, name=word_line)
+        wl_fall = measure.cross(t, wave[word_line], half, "fall", wl_rise, end, name=word_line)
+        pre_fall = measure.cross(t, wave["pre_b"], half, "fall", wl_fall,
+                                 end + stimulus.PERIOD / 2, name="PRE_B")
+        separations += [wl_rise - pre_rise, pre_fall - wl_fall]
+
+    return {
+        "bit_errors": measure.bit_errors(bits, expected),
+        "reads": len(reads),
+        "dout_margin_mv": float(np.min(margin)) * 1e3,
+        "pre_wl_min_ps": min(separations) * 1e12,
+    }
+
+
+MEASURES = {"access": access, "energy": energy, "checkerboard": checkerboard}
+
+
+def run(name, folder):
+    if name not in MEASURES:
+        raise PostError(f"unknown bench {name!r} (known: {', '.join(MEASURES)})")
+    bench = stimulus.BENCHES[name]
+    folder = Path(folder)
+    wave = read_wrdata(folder / bench.output)
+    if wave.end < bench.stop * 0.999:
+        raise PostError(f"{wave.source} ends at {wave.end * 1e9:.3f} ns, "
+                        f"before the bench's {bench.stop * 1e9:.3f} ns")
+    figures = MEASURES[name](wave, bench)
+    figures["cpu_s"] = cpu_seconds(folder / "run.log")
+    return figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m assaysense.post BENCH", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("post: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = run(argv[0], folder)
+    except (PostError, WaveformError, MeasureError) as error:
+        print(f"post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

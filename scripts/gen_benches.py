@@ -1,0 +1,39 @@
+#!/usr/bin/env python3
+"""Write the whole-column bench decks"""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from assaysense import stimulus  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--t-ws-ns", type=float, default=0.35,
+                        help="WL pin to SAE pin at 50 %%, in ns (default 0.35)")
+    parser.add_argument("--out", default="benches", help="folder for the decks")
+    parser.add_argument("--column", default="netlist/column.spice",
+                        help="column netlist that the decks include")
+    parser.add_argument("benches", nargs="*", default=list(stimulus.BENCHES),
+                        help="benches to write (default: all)")
+    args = parser.parse_args()
+
+    timing = stimulus.Timing(t_ws=args.t_ws_ns * 1e-9)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    # Write one deck per bench
+    for name in args.benches:
+        if name not in stimulus.BENCHES:
+            parser.error(f"unknown bench {name}")
+        bench = stimulus.BENCHES[name]
+        path = out / f"{name}.sp"
+        path.write_text(stimulus.deck(bench, timing, column=args.column))
+        print(f"gen_benches: wrote {path} ({len(bench.cycles)} cycles, t_WS {args.t_ws_ns} ns)")
+
+
+if __name__ == "__main__":
+    main()

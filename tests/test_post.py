@@ -1,0 +1,232 @@
+"""Column post-processing tests on synthetic waveforms"""
+
+import numpy as np
+import pytest
+
+from assaysense import post, stimulus
+from assaysense.stimulus import PERIOD
+
+NS = 1e-9
+PS = 1e-12
+VDD = 1.8
+RAMP = 100 * PS
+WORD_LINE_RISE = stimulus.Timing().precharge + stimulus.Timing().pre_to_wl
+
+
+class Signal:
+    """A piecewise-linear signal built from ramped steps."""
+
+    def __init__(self, level):
+        self.points = [(0.0, level)]
+
+    def step(self, time, level):
+        last = self.points[-1][1]
+        self.points += [(time - RAMP / 2, last), (time + RAMP / 2, level)]
+
+    def at(self, times):
+        x, y = zip(*self.points)
+        return np.interp(times, x, y)
+
+
+def pins(bench, delays=None):
+    """Pin waveforms of a bench's stimulus, each edge late by its driver delay."""
+    # Give SAE the slower driver that its source lead makes up for
+    delays = {"SAE": 50 * PS + stimulus.Timing().sae_lead, **(delays or {})}
+    initial, changes = stimulus.pin_events(bench.cycles)
+    signals = {}
+    for pin in stimulus.CONTROLS:
+        signal = Signal(initial[pin] * VDD)
+        for time, bit in changes[pin]:
+            signal.step(time + delays.get(pin, 50 * PS), bit * VDD)
+        signals[f"v({pin.lower()})"] = signal
+    return signals
+
+
+def dout(bench, access_ns, flip=(), high=VDD, start=1):
+    """DOUT that settles to each read's expected bit access_ns after its word line."""
+    signal = Signal(start * high)
+    for index, bit in stimulus.expected_reads(bench.cycles, bench.state):
+        if index in flip:
+            bit = 1 - bit
+        delay = access_ns[bit] if isinstance(access_ns, dict) else access_ns
+        time = index * PERIOD + WORD_LINE_RISE + 50 * PS + delay * NS
+        if abs(signal.points[-1][1] - bit * high) > 1e-9:
+            signal.step(time, bit * high)
+    return signal
+
+
+def write_case(folder, bench, signals, cpu="12.5", stop=None):
+    stop = bench.stop if stop is None else stop
+    times = np.array(sorted({0.0, stop} | {time for signal in signals.values()
+                                           for time, _ in signal.points if 0 < time < stop}))
+    columns = [times] + [signals[name].at(times) for name in bench.vectors]
+    header = " ".join(["time"] + list(bench.vectors))
+    rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in np.column_stack(columns))
+    (folder / bench.output).write_text(f" {header}\n{rows}\n")
+    if cpu is not None:
+        (folder / "run.log").write_text(
+            f"No. of Data Rows : {len(times)}\nTotal analysis time (seconds) = {cpu}\n")
+
+
+def access_signals(bench, access_ns):
+    signals = pins(bench)
+    signals["v(vdd)"] = Signal(VDD)
+    signals["v(dout)"] = dout(bench, access_ns)
+    return signals
+
+
+def run_post(tmp_path, monkeypatch, name, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status = post.main([name])
+    output = capsys.readouterr()
+    figures = {}
+    for line in output.out.splitlines():
+        key, value = line.split(" = ")
+        figures[key] = float(value)
+    return status, figures, output.err
+
+
+@pytest.mark.parametrize("read0, read1", [(0.8, 0.6), (0.6, 0.8)])
+def test_access_known_delays(tmp_path, monkeypatch, capsys, read0, read1):
+    bench = stimulus.BENCHES["access"]
+    write_case(tmp_path, bench, access_signals(bench, {0: read0, 1: read1}))
+    status, figures, _ = run_post(tmp_path, monkeypatch, "access", capsys)
+    assert status == 0
+    assert figures["t_wl_dout_read0_ns"] == pytest.approx(read0, abs=1e-6)
+    assert figures["t_wl_dout_read1_ns"] == pytest.approx(read1, abs=1e-6)
+    assert figures["t_wl_dout_ns"] == pytest.approx(0.8, abs=1e-6)
+    assert figures["t_ws_ns"] == pytest.approx(0.35, abs=1e-6)
+    assert figures["cpu_s"] == 12.5
+
+
+def test_access_wrong_read_fails(tmp_path, monkeypatch, capsys):
+    bench = stimulus.BENCHES["access"]
+    signals = access_signals(bench, 0.7)
+    signals["v(dout)"] = dout(bench, 0.7, flip=(2,))
+    write_case(tmp_path, bench, signals)
+    status, figures, error = run_post(tmp_path, monkeypatch, "access", capsys)
+    assert status == 1 and not figures
+    assert "r5c1 in cycle 2 gave 1, expected 0" in error
+
+
+def test_access_dout_that_never_moves_fails(tmp_path, monkeypatch, capsys):
+    bench = stimulus.BENCHES["access"]
+    signals = access_signals(bench, 0.7)
+    signals["v(dout)"] = Signal(0.0)
+    write_case(tmp_path, bench, signals)
+    status, figures, error = run_post(tmp_path, monkeypatch, "access", capsys)
+    assert status == 1 and not figures
+    assert "expected 1" in error
+
+
+@pytest.mark.parametrize("charge1, charge0", [(0.30, 0.40), (0.40, 0.30)])
+def test_energy_known_charge(tmp_path, monkeypatch, capsys, charge1, charge0):
+    bench = stimulus.BENCHES["energy"]
+    leak = 1e-6
+
+    # Draw one pulse of the given charge early in each cycle
+    current = Signal(-leak)
+    for index, picocoulombs in enumerate([0.5, charge1, charge0]):
+        start = index * PERIOD + 0.5 * NS
+        current.step(start, -leak - picocoulombs * 1e-3)
+        current.step(start + 1 * NS, -leak)
+
+    signals = access_signals(bench, 0.7)
+    signals["i(vvdd)"] = current
+    write_case(tmp_path, bench, signals)
+
+    status, figures, _ = run_post(tmp_path, monkeypatch, "energy", capsys)
+    assert status == 0
+    leak_pc = leak * PERIOD * 1e12
+    assert figures["e_read1_pj"] == pytest.approx(VDD * (charge1 + leak_pc), rel=1e-3)
+    assert figures["e_read0_pj"] == pytest.approx(VDD * (charge0 + leak_pc), rel=1e-3)
+    assert figures["e_read_pj"] == pytest.approx(VDD * (0.40 + leak_pc), rel=1e-3)
+
+
+def checkerboard_signals(bench, delays=None, flip=()):
+    signals = pins(bench, delays)
+    signals["v(vdd)"] = Signal(VDD)
+    signals["v(dout)"] = dout(bench, 0.7, flip=flip, high=1.75, start=0)
+    return signals
+
+
+def test_checkerboard_clean(tmp_path, monkeypatch, capsys):
+    bench = stimulus.BENCHES["checkerboard"]
+    write_case(tmp_path, bench, checkerboard_signals(bench))
+    status, figures, _ = run_post(tmp_path, monkeypatch, "checkerboard", capsys)
+    assert status == 0
+    assert figures["bit_errors"] == 0
+    assert figures["reads"] == 64
+    assert figures["dout_margin_mv"] == pytest.approx(850, abs=0.01)
+    assert figures["pre_wl_min_ps"] == pytest.approx(200, abs=0.01)
+
+
+def test_checkerboard_counts_errors_and_late_precharge(tmp_path, monkeypatch, capsys):
+    bench = stimulus.BENCHES["checkerboard"]
+    reads = [index for index, _ in stimulus.expected_reads(bench.cycles, bench.state)]
+    signals = checkerboard_signals(bench, delays={"PRE_B": 80 * PS}, flip=(reads[3], reads[40]))
+    write_case(tmp_path, bench, signals)
+    status, figures, _ = run_post(tmp_path, monkeypatch, "checkerboard", capsys)
+    assert status == 0
+    assert figures["bit_errors"] == 2
+    assert figures["dout_margin_mv"] == pytest.approx(-900, abs=0.01)
+    assert figures["pre_wl_min_ps"] == pytest.approx(170, abs=0.01)
+
+
+def test_word_line_late_fall_shrinks_separation(tmp_path, monkeypatch, capsys):
+    bench = stimulus.BENCHES["checkerboard"]
+    # A write's word line falling 1.1 ns late leaves 100 ps before PRE_B falls
+    signals = checkerboard_signals(bench, delays={"WL0": 1150 * PS})
+    write_case(tmp_path, bench, signals)
+    status, figures, _ = run_post(tmp_path, monkeypatch, "checkerboard", capsys)
+    assert status == 0
+    assert figures["pre_wl_min_ps"] == pytest.approx(100, abs=0.01)
+
+
+def test_missing_waveform_fails(tmp_path, monkeypatch, capsys):
+    status, figures, error = run_post(tmp_path, monkeypatch, "access", capsys)
+    assert status == 1 and not figures
+    assert "access.txt: cannot read" in error
+
+
+def test_garbled_waveform_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "energy.txt").write_text(" time v(vdd)\n 0 1.8\n 1e-9 1..8\n 2e-9 1.8\n")
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 1\n")
+    status, figures, error = run_post(tmp_path, monkeypatch, "energy", capsys)
+    assert status == 1 and not figures
+    assert "not a number" in error
+
+
+def test_missing_column_fails(tmp_path, monkeypatch, capsys):
+    bench = stimulus.BENCHES["access"]
+    signals = access_signals(bench, 0.7)
+    write_case(tmp_path, bench, signals)
+    text = (tmp_path / "access.txt").read_text().replace("v(sae)", "v(sae_x)")
+    (tmp_path / "access.txt").write_text(text)
+    status, figures, error = run_post(tmp_path, monkeypatch, "access", capsys)
+    assert status == 1 and not figures
+    assert "no column 'sae'" in error
+
+
+def test_short_run_fails(tmp_path, monkeypatch, capsys):
+    bench = stimulus.BENCHES["access"]
+    write_case(tmp_path, bench, access_signals(bench, 0.7), stop=25 * NS)
+    status, _, error = run_post(tmp_path, monkeypatch, "access", capsys)
+    assert status == 1
+    assert "ends at 25.000 ns" in error
+
+
+def test_missing_cpu_time_fails(tmp_path, monkeypatch, capsys):
+    bench = stimulus.BENCHES["access"]
+    write_case(tmp_path, bench, access_signals(bench, 0.7), cpu=None)
+    status, figures, error = run_post(tmp_path, monkeypatch, "access", capsys)
+    assert status == 1 and not figures
+    assert "run.log" in error
+
+
+def test_unknown_bench_and_missing_folder_fail(tmp_path, monkeypatch, capsys):
+    status, _, error = run_post(tmp_path, monkeypatch, "nobench", capsys)
+    assert status == 1 and "unknown bench" in error
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert post.main(["access"]) == 1
+    assert post.main([]) == 2

@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -80 80 -80 {}
+L 4 80 -80 80 80 {}
+L 4 80 80 -80 80 {}
+L 4 -80 80 -80 -80 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=INP dir=in}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=INN dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=EN dir=in}
+B 5 -102.5 57.5 -97.5 62.5 {name=BIAS dir=in}
+B 5 97.5 -42.5 102.5 -37.5 {name=OUTP dir=out}
+B 5 97.5 37.5 102.5 42.5 {name=OUTN dir=out}
+B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
+B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
+L 4 -100 -60 -80 -60 {}
+L 4 -100 -20 -80 -20 {}
+L 4 -100 20 -80 20 {}
+L 4 -100 60 -80 60 {}
+L 4 80 -40 100 -40 {}
+L 4 80 40 100 40 {}
+L 4 0 -100 0 -80 {}
+L 4 0 80 0 100 {}
+T {INP} -76 -66 0 0 0.12 0.12 {}
+T {INN} -76 -26 0 0 0.12 0.12 {}
+T {EN} -76 14 0 0 0.12 0.12 {}
+T {BIAS} -76 54 0 0 0.12 0.12 {}
+T {OUTP} 46 -46 0 0 0.12 0.12 {}
+T {OUTN} 46 34 0 0 0.12 0.12 {}
+T {VDD} -10 -76 0 0 0.12 0.12 {}
+T {VSS} -10 64 0 0 0.12 0.12 {}
+T {@symname} -30 -10 0 0 0.2 0.2 {}
+T {@name} 85 60 0 0 0.2 0.2 {}

@@ -1,0 +1,85 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {StrongARM latch} -100 -460 0 0 0.4 0.4 {}
+T {Outputs and the pair drains X, Y reset high while CLK is low.
+When INP > INN, X falls first and OUTN falls, so OUTP stays high.
+The cross-coupled NMOS refer their mismatch to the input at about 0.6,
+so they are lvt and wide as well as the input pair.} -100 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=M5 W=2 L=0.15 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -250 0 0 {name=M6 W=2 L=0.15 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Cross PMOS 2/0.15, offset weight under 0.1} 340 -290 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 -280 0 0 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} -20 -250 0 0 {name=l2 lab=OUTP}
+C {devices/lab_pin.sym} 20 -220 0 0 {name=l3 lab=OUTN}
+C {devices/lab_pin.sym} 20 -250 0 0 {name=l4 lab=VDD}
+C {devices/lab_pin.sym} 320 -280 0 0 {name=l5 lab=VDD}
+C {devices/lab_pin.sym} 280 -250 0 0 {name=l6 lab=OUTN}
+C {devices/lab_pin.sym} 320 -220 0 0 {name=l7 lab=OUTP}
+C {devices/lab_pin.sym} 320 -250 0 0 {name=l8 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -120 0 0 {name=M3 W=6 L=0.15 nf=2 mult=1 ad=0.87 pd=6.58 as=1.74 ps=13.16 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -120 0 0 {name=M4 W=6 L=0.15 nf=2 mult=1 ad=0.87 pd=6.58 as=1.74 ps=13.16 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {Cross NMOS 6/0.15 lvt: 5.8 mV each, short for speed} 340 -160 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 -150 0 0 {name=l9 lab=OUTN}
+C {devices/lab_pin.sym} -20 -120 0 0 {name=l10 lab=OUTP}
+C {devices/lab_pin.sym} 20 -90 0 0 {name=l11 lab=X}
+C {devices/lab_pin.sym} 20 -120 0 0 {name=l12 lab=VSS}
+C {devices/lab_pin.sym} 320 -150 0 0 {name=l13 lab=OUTP}
+C {devices/lab_pin.sym} 280 -120 0 0 {name=l14 lab=OUTN}
+C {devices/lab_pin.sym} 320 -90 0 0 {name=l15 lab=Y}
+C {devices/lab_pin.sym} 320 -120 0 0 {name=l16 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=8 L=0.25 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0.0363 nrs=0.0363 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2 W=8 L=0.25 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0.0363 nrs=0.0363 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {Input pair 8/0.25 lvt: 5.5 mV for the pair, 7.5 mV for the whole latch} 340 -40 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l17 lab=X}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l18 lab=INP}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l19 lab=T}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l20 lab=VSS}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l21 lab=Y}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l22 lab=INN}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l23 lab=T}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l24 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 150 120 0 0 {name=M0 W=4 L=0.15 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Tail 4/0.15} 190 110 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 170 90 0 0 {name=l25 lab=T}
+C {devices/lab_pin.sym} 130 120 0 0 {name=l26 lab=CLK}
+C {devices/lab_pin.sym} 170 150 0 0 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 170 120 0 0 {name=l28 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -250 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -250 0 0 {name=M8 W=1 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -250 0 0 {name=M9 W=1 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -250 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Reset 1/0.15, well within the low half of SAE} 600 -330 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 620 -280 0 0 {name=l29 lab=VDD}
+C {devices/lab_pin.sym} 580 -250 0 0 {name=l30 lab=CLK}
+C {devices/lab_pin.sym} 620 -220 0 0 {name=l31 lab=OUTN}
+C {devices/lab_pin.sym} 620 -250 0 0 {name=l32 lab=VDD}
+C {devices/lab_pin.sym} 720 -280 0 0 {name=l33 lab=VDD}
+C {devices/lab_pin.sym} 680 -250 0 0 {name=l34 lab=CLK}
+C {devices/lab_pin.sym} 720 -220 0 0 {name=l35 lab=OUTP}
+C {devices/lab_pin.sym} 720 -250 0 0 {name=l36 lab=VDD}
+C {devices/lab_pin.sym} 820 -280 0 0 {name=l37 lab=VDD}
+C {devices/lab_pin.sym} 780 -250 0 0 {name=l38 lab=CLK}
+C {devices/lab_pin.sym} 820 -220 0 0 {name=l39 lab=X}
+C {devices/lab_pin.sym} 820 -250 0 0 {name=l40 lab=VDD}
+C {devices/lab_pin.sym} 920 -280 0 0 {name=l41 lab=VDD}
+C {devices/lab_pin.sym} 880 -250 0 0 {name=l42 lab=CLK}
+C {devices/lab_pin.sym} 920 -220 0 0 {name=l43 lab=Y}
+C {devices/lab_pin.sym} 920 -250 0 0 {name=l44 lab=VDD}
+C {devices/capa.sym} 600 -50 0 0 {name=C1 value=1f m=1 lvs_ignore=open}
+C {devices/capa.sym} 700 -50 0 0 {name=C2 value=1f m=1 lvs_ignore=open}
+T {Output wires} 590 -120 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 600 -80 0 0 {name=l45 lab=OUTP}
+C {devices/lab_pin.sym} 600 -20 0 0 {name=l46 lab=VSS}
+C {devices/lab_pin.sym} 700 -80 0 0 {name=l47 lab=OUTN}
+C {devices/lab_pin.sym} 700 -20 0 0 {name=l48 lab=VSS}
+C {devices/ipin.sym} -300 -100 0 0 {name=p1 lab=INP}
+C {devices/ipin.sym} -300 -70 0 0 {name=p2 lab=INN}
+C {devices/ipin.sym} -300 -40 0 0 {name=p3 lab=CLK}
+C {devices/opin.sym} -300 -10 0 0 {name=p4 lab=OUTP}
+C {devices/opin.sym} -300 20 0 0 {name=p5 lab=OUTN}
+C {devices/iopin.sym} -300 50 0 0 {name=p6 lab=VDD}
+C {devices/iopin.sym} -300 80 0 0 {name=p7 lab=VSS}
