@@ -7,11 +7,19 @@ CELLS := bitcell precharge write_driver sense_amp sr_latch
 SCHEMATICS := $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
 SIM_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/xschem/lvs/%.spice)
+DECKS := benches/access.sp benches/energy.sp benches/checkerboard.sp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+COLUMN_BENCHES := sense access energy checkerboard
 
-.PHONY: all netlist column test pytest signoff pending clean
+.PHONY: all deps build netlist column decks results test pytest signoff pending clean
 
-all: netlist column
+all: deps build results
+
+# Install Python packages
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+build: netlist column decks
 
 # Netlist leaf cells
 netlist: $(SIM_NETLISTS) $(LVS_NETLISTS)
@@ -22,18 +30,32 @@ build/xschem/%.spice: xschem/%.sch $(SCHEMATICS)
 build/xschem/lvs/%.spice: xschem/%.sch $(SCHEMATICS)
 	scripts/xschem_netlist.sh $< $@ lvs
 
-# Type out the column
+# Type out the column and its decks
 column: netlist/column.spice
 
 netlist/column.spice: scripts/gen_column.py
 	$(PYTHON) scripts/gen_column.py > $@.tmp && mv $@.tmp $@
 
-test: all pytest signoff pending
+decks: $(DECKS)
+
+$(DECKS) &: scripts/gen_benches.py assaysense/stimulus.py
+	$(PYTHON) scripts/gen_benches.py
+
+# Run the column at tt
+results: build
+	@for bench in $(COLUMN_BENCHES); do \
+	    signoff sim signoff/assaysense.toml $$bench --corner tt || exit 1; \
+	done
+	@for bench in $(COLUMN_BENCHES); do \
+	    tail -n +3 build/signoff/assaysense.sim.$$bench/spec/table.md; \
+	done | sed '1i | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|'
+
+test: build pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: build
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \

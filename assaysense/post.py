@@ -87,13 +87,21 @@ def energy(wave, bench):
 
     # Take whole cycles, so each holds the restore of the read before it
     energies = {}
+    sense = {}
     for index, bit in reads:
         start, end = cycle_window(index)
         joules = measure.supply_energy(wave.time, wave["i(vvdd)"], vdd, start, end)
         energies[f"e_read{bit}_pj"] = joules * 1e12
 
+        # Split off the preamp and bias charge
+        drawn = sum(np.abs(wave[name]) for name in stimulus.PREAMP_CURRENTS + stimulus.BIAS_CURRENTS)
+        coulombs = measure.integrate(wave.time, drawn, start, end)
+        sense[f"e_preamp_bias_read{bit}_pj"] = coulombs * vdd * 1e12
+
     figures = dict(energies)
+    figures.update(sense)
     figures["e_read_pj"] = measure.worst(energies)[1]
+    figures["e_preamp_bias_pj"] = measure.worst(sense)[1]
     return figures
 
 

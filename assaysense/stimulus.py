@@ -20,9 +20,9 @@ SOURCE_OHMS = 1000
 
 # Control drivers, each with the reason for its size
 DRIVERS = {
-    "PRE_B": ("sky130_fd_sc_hd__inv_4", "about 8 um of PMOS gate in the precharge and bias enable"),
+    "PRE_B": ("sky130_fd_sc_hd__inv_4", "6.3 um of precharge PMOS gate, the 6 um bias foot switch and the flag"),
     "WL": ("sky130_fd_sc_hd__inv_2", "four pass gates and 3 fF of wire, a 60 ps edge at tt"),
-    "SAE": ("sky130_fd_sc_hd__inv_4", "about 11 um of gate in the tail switch and strobe, close to the WL delay"),
+    "SAE": ("sky130_fd_sc_hd__inv_4", "about 8 um of gate in the tail switch and strobe, close to the WL delay"),
     "RSEL_B": ("sky130_fd_sc_hd__inv_2", "two 2 um PMOS read mux gates"),
     "WE": ("sky130_fd_sc_hd__inv_1", "one 2 um write driver foot"),
     "WSEL": ("sky130_fd_sc_hd__inv_2", "two 2 um NMOS write mux gates"),
@@ -58,7 +58,7 @@ class Timing:
     precharge: float = 5.0e-9
     pre_to_wl: float = 0.2e-9
     t_ws: float = 0.35e-9
-    sae_lead: float = 11e-12
+    sae_lead: float = 3e-12
     sae_width: float = 1.0e-9
     read_wl_width: float = 1.5e-9
     write_wl_width: float = 3.6e-9
@@ -238,11 +238,17 @@ class Bench:
 
 PIN_VECTORS = ("v(vdd)", "v(pre_b)", "v(dout)")
 
+# Drain currents that carry the preamp's and the bias string's charge from VDD
+PREAMP_CURRENTS = ("@m.xcol.xsa.x1.xm1.msky130_fd_pr__nfet_01v8_lvt[id]",
+                   "@m.xcol.xsa.x1.xm2.msky130_fd_pr__nfet_01v8_lvt[id]")
+BIAS_CURRENTS = ("@m.xcol.xsa.xm34.msky130_fd_pr__pfet_01v8[id]",)
+
 BENCHES = {
     "access": Bench("access", "assaysense access bench, whole column", tuple(access_cycles()),
                     access_state(), PIN_VECTORS + ("v(wl5)", "v(sae)"), 20e-12),
     "energy": Bench("energy", "assaysense read energy bench, whole column", tuple(access_cycles()),
-                    access_state(), PIN_VECTORS + ("v(wl5)", "i(vvdd)"), 20e-12),
+                    access_state(),
+                    PIN_VECTORS + ("v(wl5)", "i(vvdd)") + PREAMP_CURRENTS + BIAS_CURRENTS, 20e-12),
     "checkerboard": Bench("checkerboard", "assaysense checkerboard bench, whole column",
                           tuple(checkerboard_cycles()), checkerboard_state(inverse=True),
                           PIN_VECTORS + tuple(f"v({line.lower()})" for line in WORD_LINES),

@@ -87,3 +87,23 @@ The plan of the read column was reviewed before any design work, by reading and 
      - Minor
      - The sense and access benches use the real bitlines through the mux.
      - sense and access benches
+   * - S1
+     - The order of WL, PRE_B, WE, WSEL and DIN rests on a gate delay in the control logic, which can be under 100 ps at the fast corner or be removed by synthesis, and DIN is in no order at all. Setup and hold slack do not compare one output with another.
+     - Serious
+     - Not built yet. The control logic must take the order from delay cells that synthesis keeps, and its flow must constrain the output-to-output order at the slow and fast corners and count its worst slack in hold_slack_ns.
+     - signoff/pending (column_ctrl); the checkerboard bench prints the least PRE_B-to-WL separation at the pins
+   * - S2
+     - No bench applied mismatch to the bitcell, so a cell that writes and holds only at nominal devices would pass, and t_WS gave 50 mV only for a nominal cell.
+     - Serious
+     - The bitcell bench measures write margin at fs_cold, read margin at sf_hot and ss_cold, and read current at ss_cold over 50 mismatch samples, each held to mean less 3 sigma. t_WS was checked against the split of a 3-sigma weak cell.
+     - rows bitcell_write_margin, bitcell_read_margin, bitcell_read_current
+   * - S3
+     - The bias turned on again when SAE fell and the latch reset, and stayed on while the clock was stopped with PRE_B high.
+     - Serious
+     - A flag is set when the latch decides and cleared only when PRE_B falls, and the bias stays off while it is set. Stop the clock with PRE_B low. In a write cycle no decision comes, so the bias runs from PRE_B rising to the next precharge (about 9 uA at tt).
+     - sense bench prints bias_off_v, the bias voltage from SAE falling to the next precharge
+   * - S4
+     - A sense strobe sent in a write cycle makes the latch decide on its own offset with SL and SLB both at VDD, so DOUT can change after a write.
+     - Serious
+     - Not built yet. The control logic must pass sae_in to SAE only in a registered read, and its bench must pulse sae_in in every cycle and check that DOUT and q hold through write and idle cycles. The column benches send SAE only in reads.
+     - signoff/pending (column_ctrl_sae)

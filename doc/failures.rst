@@ -3,3 +3,71 @@ Design failures
 
 Each entry is a failure met while the column was designed, with its cause and the fix that is now in the design. Figures come from schematic simulations in ngspice with the kit's models.
 
+Bitcell and array
+-----------------
+
+Read margin lowest at ss_cold
+   The read-stability row first ran at sf_hot alone, where the read bump on the 0 node is largest. A 50-sample run at all five corners put the lowest margin at ss_cold instead, because the trip point of the other inverter falls with the supply faster than the bump grows. The row now runs at both corners.
+
+Read mux at 2 um
+   With a 2 um mux PMOS, SL lagged its bitline because SL carries about 65 fF (preamp input included) against a 16 fF bitline. The mux is 4 um, which gave 98 mV of SL split 150 ps after WL at ss_cold against 87 mV.
+
+Read mux in 1 um fingers
+   The pfet bin of a 1 um finger has a negative Vsat at ff and 105 C, which ngspice reports as a fatal model error when model checks are on. The mux is drawn in two 2 um fingers.
+
+RSEL_B switched with PRE_B
+   RSEL_B falling as PRE_B rose coupled an 84 mV common-mode dip onto the floating bitlines at tt, so a single-ended SL threshold fired early. RSEL_B of the selected column is now asserted while PRE_B is still low, and splits are measured differentially.
+
+Sense path
+----------
+
+Tail switch under the current source
+   The SAE-gated switch at the foot of the tail kicked the mirror gate down through its gate-source capacitance, so the tail barely conducted at the strobe. The switch now sits above the current source.
+
+Floating pair source
+   Between reads the pair's common source floats up to about VDD - 0.2 V, and the tail needed about 0.2 ns to pull it down, so the preamp output did not move before the strobe. A MOS capacitor on the node between the switch and the source now takes that charge when EN rises, and a small NMOS empties it while EN is low. Without the reset, a read that followed a read started with a charged reservoir and an effective gain of 0.85.
+
+Latch cross-coupled pair
+   Cross-coupled nfet_01v8 at 2/0.15 gave a latch offset sigma of 12 mV because of the geometry factor on that device's mismatch, and a longer L was worse and slower. They are nfet_01v8_lvt 6/0.15.
+
+Strobe through a gate chain
+   A NAND chain took 0.3 ns from SAE to the strobe, and a NOR gave a slow clock edge. The strobe is now one inverter, a res_high_po unit into a MOS capacitor (a replica of R_D C_out), and one inverter to CLK.
+
+Supply-dependent bias
+   A resistor into a high-current-density diode moved the tail current with the supply, and the DC gain fell below 3.3 at the cold corners. The bias now uses more current, a low-density diode and a 1:4 mirror.
+
+Slow bias start
+   A bias started through a 35 kOhm string reached 65 % of its tail current at the strobe at ss_cold. A diode clamp on the bias node kept the tail on after the decision, and a one-shot kick reached only 93 %. The switch now sits at the foot of the string, so the string stays charged while it is off, and the tail current at the strobe is at least 99.5 % of its settled value at every corner.
+
+Bias switch at ss_cold
+   A 2/0.15 nfet_01v8 as the bias switch starved the bias at ss_cold (gain 2.7). It is an nfet_01v8_lvt 8/0.15.
+
+lvt fingers at 1 um
+   nfet_01v8_lvt fingers of 1 um at L = 0.25 um fall in a model bin with negative Dsub and u0, which is a fatal error in ngspice. The fingers are 2 um.
+
+Offset search at zero mismatch
+   A latch with no mismatch stays balanced at exactly zero split, and at ss_cold a decision near the flip point takes up to 1 ns. Bisection midpoints never land on exactly zero, a balanced latch closes the bracket at that point, and the latch gets 1.4 ns to decide.
+
+Column benches
+--------------
+
+t_WS at the pins
+   With an inv_2 on SAE, WL pin to SAE pin was 0.373 ns at tt and 0.398 ns at ss_cold, because SAE carries about 11 um of gate against 1.7 um on a word line. SAE is driven by an inv_4 and its source fires 11 ps early, which gives 0.349 to 0.352 ns at every corner.
+
+Read energy over the limit
+   The first complete column drew 1.056 pJ per read at tt against the 1.0 pJ limit, and 0.81 pJ of it was the sense amplifier (latch 122 fC, preamp 104 fC, strobe chain 67 fC, output buffers 54 fC, bias string 53 fC and flag logic 52 fC). The CLK inverter conducted through on the slow RC ramp of the strobe replica, the bias ran at 33 uA, and the output buffers and reset PMOS were larger than their loads need. The bias string now runs at about 9 uA with a 1:16 mirror, a PMOS head switch opens it at the decision, the flag is one set and clear node with a keeper, the strobe replica drives the CLK inverter gate directly with a narrow NMOS, and the buffers, reset devices and reservoir are smaller. The read is now 0.83 pJ at tt.
+
+Two series foot switches in the bias
+   Two series nfet_01v8_lvt switches at the foot of the bias string left about 0.1 V of gate overdrive at ss_cold, because of the source voltage and body effect, so the tail fell from 88 uA to 49 uA and A_eff to 4.5. The string now has a PMOS head switch gated by the flag and one 6 um lvt foot switch gated by PRE_B.
+
+Flag keeper against the set device
+   With the keeper's NMOS always enabled, the 0.42 um set PMOS lost at ss_cold, the flag stuck half way and the bias never came back on. The keeper's foot is gated by PRE_B, so setting the flag never fights it.
+
+Narrow bias foot switch
+   With a 2 um foot switch the string's stored charge gave too small a kick, and the tail current at the strobe on the first read was 0.90 of its settled value at fs_cold. The 6 um switch gives 0.99.
+
+Skewed output buffers
+   First-stage buffers with a high trip point read a latch still balanced at the end of the search window as a decision for both sides, and the offset bench failed on 11 of 20 samples. The first stage trips low (PMOS 1.26 um against NMOS 1.5 um).
+
+Smaller latch cross-coupled pair
+   Cross-coupled devices of 3 um and 4 um raised the offset sigma on 20 samples from 3.54 mV to 3.87 mV and 3.73 mV. They are 5 um.

@@ -133,6 +133,16 @@ def test_energy_known_charge(tmp_path, monkeypatch, capsys, charge1, charge0):
 
     signals = access_signals(bench, 0.7)
     signals["i(vvdd)"] = current
+
+    # Give each pair device a tenth of the charge, and the PMOS head switch a
+    # twentieth, which ngspice reports as a negative drain current
+    for name, share in zip(stimulus.PREAMP_CURRENTS + stimulus.BIAS_CURRENTS, (0.1, 0.1, -0.05)):
+        drain = Signal(0.0)
+        for index, picocoulombs in enumerate([0.5, charge1, charge0]):
+            start = index * PERIOD + 5.5 * NS
+            drain.step(start, share * picocoulombs * 1e-3)
+            drain.step(start + 1 * NS, 0.0)
+        signals[name] = drain
     write_case(tmp_path, bench, signals)
 
     status, figures, _ = run_post(tmp_path, monkeypatch, "energy", capsys)
@@ -141,6 +151,9 @@ def test_energy_known_charge(tmp_path, monkeypatch, capsys, charge1, charge0):
     assert figures["e_read1_pj"] == pytest.approx(VDD * (charge1 + leak_pc), rel=1e-3)
     assert figures["e_read0_pj"] == pytest.approx(VDD * (charge0 + leak_pc), rel=1e-3)
     assert figures["e_read_pj"] == pytest.approx(VDD * (0.40 + leak_pc), rel=1e-3)
+    assert figures["e_preamp_bias_read1_pj"] == pytest.approx(VDD * 0.25 * charge1, rel=1e-3)
+    assert figures["e_preamp_bias_read0_pj"] == pytest.approx(VDD * 0.25 * charge0, rel=1e-3)
+    assert figures["e_preamp_bias_pj"] == pytest.approx(VDD * 0.25 * 0.40, rel=1e-3)
 
 
 def checkerboard_signals(bench, delays=None, flip=()):

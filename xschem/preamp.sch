@@ -37,15 +37,16 @@ C {devices/lab_pin.sym} 130 150 0 0 {name=l16 lab=EN}
 C {devices/lab_pin.sym} 170 180 0 0 {name=l17 lab=TD}
 C {devices/lab_pin.sym} 170 150 0 0 {name=l18 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 150 280 0 0 {name=M3 W=8 L=0.15 nf=4 mult=1 ad=1.16 pd=9.16 as=1.74 ps=13.74 nrd=0.0363 nrs=0.0363 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {Tail source, four bias diodes: 130 uA at tt} 190 270 0 0 0.15 0.15 {}
+T {Tail source 8/0.15 lvt, fed by the 1 um diode: 150 uA at tt} 190 270 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 170 250 0 0 {name=l19 lab=TD}
 C {devices/lab_pin.sym} 130 280 0 0 {name=l20 lab=BIAS}
 C {devices/lab_pin.sym} 170 310 0 0 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 170 280 0 0 {name=l22 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 280 0 0 {name=M5 W=4 L=1 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {TD reservoir, gate at VDD. CS floats up to about VDD - 0.3 V between reads,
+C {sky130_fd_pr/nfet_01v8.sym} 500 280 0 0 {name=M5 W=2 L=1 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {TD reservoir 2/1, gate at VDD. CS floats up to about VDD - 0.3 V between reads,
 and the tail alone would take some 0.2 ns to pull it to its operating point.
-M6 empties TD while EN is low, and TD takes the charge of CS when EN rises.} 540 250 0 0 0.15 0.15 {}
+M6 empties TD while EN is low, and TD takes the charge of CS when EN rises.
+At 4/1 CS fell well below its operating point, which cost 17 fC a read.} 540 250 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 520 250 0 0 {name=l23 lab=TD}
 C {devices/lab_pin.sym} 480 280 0 0 {name=l24 lab=VDD}
 C {devices/lab_pin.sym} 520 310 0 0 {name=l25 lab=TD}

@@ -63,26 +63,27 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l34 lab=PRE_B}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l35 lab=SLB}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l36 lab=VDD}
 T {Read mux} -20 180 0 0 0.25 0.25 {}
-T {4/0.15 in four 1 um fingers, SL drain in the inner diffusions.
+T {4/0.15 in two 2 um fingers, SL drain in the middle diffusion.
+The pfet bin of 1 um fingers has a negative Vsat at ff and 105 C.
 SL carries about 60 fF of preamp input, so the mux resistance delays
 the split. At 2 um, SL was 87 mV apart 150 ps after WL at ss_cold,
 against 98 mV at 4 um.} -10 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M10 W=4 L=0.15 nf=4 mult=1 ad=0.58 pd=5.16 as=0.87 ps=7.74 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M10 W=4 L=0.15 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l37 lab=BL0}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l38 lab=RSEL_B0}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l39 lab=SL}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l40 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 100 300 0 0 {name=M11 W=4 L=0.15 nf=4 mult=1 ad=0.58 pd=5.16 as=0.87 ps=7.74 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 300 0 0 {name=M11 W=4 L=0.15 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 270 0 0 {name=l41 lab=BLB0}
 C {devices/lab_pin.sym} 80 300 0 0 {name=l42 lab=RSEL_B0}
 C {devices/lab_pin.sym} 120 330 0 0 {name=l43 lab=SLB}
 C {devices/lab_pin.sym} 120 300 0 0 {name=l44 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=M12 W=4 L=0.15 nf=4 mult=1 ad=0.58 pd=5.16 as=0.87 ps=7.74 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=M12 W=4 L=0.15 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l45 lab=BL1}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l46 lab=RSEL_B1}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l47 lab=SL}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l48 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 500 300 0 0 {name=M13 W=4 L=0.15 nf=4 mult=1 ad=0.58 pd=5.16 as=0.87 ps=7.74 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 300 0 0 {name=M13 W=4 L=0.15 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.035 nrs=0.035 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 270 0 0 {name=l49 lab=BLB1}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l50 lab=RSEL_B1}
 C {devices/lab_pin.sym} 520 330 0 0 {name=l51 lab=SLB}

@@ -15,14 +15,16 @@ C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=SOB}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 lab=DOUT}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M2 W=0.42 L=0.3 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {Keeper 0.42/0.3, weak so that M3 and M5 win over it} 340 -240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Keeper 0.42/0.15, weak so that M3 and M5 win over it.
+Its small gate lets QB turn it off sooner on a falling read} 340 -240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 320 -230 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l6 lab=QB}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=l7 lab=DOUT}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=l8 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=M3 W=3 L=0.15 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {Pull-down 3/0.15, shared by the keeper and the SO path} 40 -90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=M3 W=3 L=0.15 nf=2 mult=1 ad=0.87 pd=7.16 as=0.435 ps=3.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Pull-down 3/0.15 in two fingers, M in the middle,
+shared by the keeper and the SO path} 40 -90 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 -80 0 0 {name=l9 lab=DOUT}
 C {devices/lab_pin.sym} -20 -50 0 0 {name=l10 lab=SOB}
 C {devices/lab_pin.sym} 20 -20 0 0 {name=l11 lab=M}
@@ -33,8 +35,9 @@ C {devices/lab_pin.sym} 20 70 0 0 {name=l13 lab=M}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l14 lab=QB}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M5 W=3 L=0.15 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {Path into SO 3/0.15, gated by DOUT itself} 340 90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M5 W=3 L=0.15 nf=2 mult=1 ad=0.435 pd=3.58 as=0.87 ps=7.16 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Path into SO 3/0.15, gated by DOUT itself. Two fingers with M in the middle keep
+M light, so a rising DOUT pulls SO down less as M5 opens} 340 90 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 320 70 0 0 {name=l17 lab=M}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l18 lab=DOUT}
 C {devices/lab_pin.sym} 320 130 0 0 {name=l19 lab=SO}

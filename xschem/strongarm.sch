@@ -20,9 +20,10 @@ C {devices/lab_pin.sym} 320 -280 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 280 -250 0 0 {name=l6 lab=OUTN}
 C {devices/lab_pin.sym} 320 -220 0 0 {name=l7 lab=OUTP}
 C {devices/lab_pin.sym} 320 -250 0 0 {name=l8 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -120 0 0 {name=M3 W=6 L=0.15 nf=2 mult=1 ad=0.87 pd=6.58 as=1.74 ps=13.16 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -120 0 0 {name=M4 W=6 L=0.15 nf=2 mult=1 ad=0.87 pd=6.58 as=1.74 ps=13.16 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {Cross NMOS 6/0.15 lvt: 5.8 mV each, short for speed} 340 -160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -120 0 0 {name=M3 W=5 L=0.15 nf=2 mult=1 ad=1.45 pd=11.16 as=0.725 ps=5.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -120 0 0 {name=M4 W=5 L=0.15 nf=2 mult=1 ad=1.45 pd=11.16 as=0.725 ps=5.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {Cross NMOS 5/0.15 lvt: 6.3 mV each, short for speed. The outputs take
+the outer diffusions, so X and Y, which both fall on every read, stay light} 340 -160 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 -150 0 0 {name=l9 lab=OUTN}
 C {devices/lab_pin.sym} -20 -120 0 0 {name=l10 lab=OUTP}
 C {devices/lab_pin.sym} 20 -90 0 0 {name=l11 lab=X}
@@ -48,11 +49,11 @@ C {devices/lab_pin.sym} 170 90 0 0 {name=l25 lab=T}
 C {devices/lab_pin.sym} 130 120 0 0 {name=l26 lab=CLK}
 C {devices/lab_pin.sym} 170 150 0 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 170 120 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -250 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -250 0 0 {name=M8 W=1 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -250 0 0 {name=M9 W=1 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -250 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {Reset 1/0.15, well within the low half of SAE} 600 -330 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -250 0 0 {name=M7 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -250 0 0 {name=M8 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -250 0 0 {name=M9 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -250 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Reset 0.42/0.15: the low half of SAE is 9 ns, and CLK stays light} 600 -330 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 620 -280 0 0 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 580 -250 0 0 {name=l30 lab=CLK}
 C {devices/lab_pin.sym} 620 -220 0 0 {name=l31 lab=OUTN}
