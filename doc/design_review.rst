@@ -100,7 +100,7 @@ The plan of the read column was reviewed before any design work, by reading and 
    * - S3
      - The bias turned on again when SAE fell and the latch reset, and stayed on while the clock was stopped with PRE_B high.
      - Serious
-     - A flag is set when the latch decides and cleared only when PRE_B falls, and the bias stays off while it is set. Stop the clock with PRE_B low. In a write cycle no decision comes, so the bias runs from PRE_B rising to the next precharge (about 9 uA at tt).
+     - A flag is set when the latch decides and cleared only when PRE_B falls, and the bias stays off while it is set. Stop the clock with PRE_B low. In a write cycle no decision comes, so the bias runs from PRE_B rising to the next precharge.
      - sense bench prints bias_off_v, the bias voltage from SAE falling to the next precharge
    * - S4
      - A sense strobe sent in a write cycle makes the latch decide on its own offset with SL and SLB both at VDD, so DOUT can change after a write.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the column was designed, with its cause and the fix that is now in the design. Figures come from schematic simulations in ngspice with the kit's models.
+Each entry is a failure met while the column was designed, with its cause and the fix that is now in the design. Each figure was measured on the schematic while the fix was made, by `signoff sim` of the bench that the entry names or by a scratch copy of that bench, at tt unless the entry names a corner.
 
 Bitcell and array
 -----------------

@@ -48,7 +48,37 @@ PRE_B falls only after the word line has fallen. Stop the clock with PRE_B low (
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic (xschem netlists of the leaf cells, the column netlist with its estimated wire loads, and the kit's models in ngspice). They were made by `signoff run signoff/assaysense.toml` inside `.ci/run` on a clean clone of commit 5df2a2a. No layout has been extracted yet, so no figure is from an extracted layout.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| Sense-path offset sigma, input-referred, untrimmed | at most 6 mV (stretch 4 mV) | 3.89 mV | tt, 50 mismatch samples |
+| Sense enable to data out, 50 mV bitline split | at most 0.8 ns | 0.573 ns | worst of five corners (ss_cold) |
+| Word line to data out, whole column | at most 1.2 ns | 0.713 ns | tt |
+| Word line to data out, whole column | at most 2.0 ns (stretch 1.5 ns) | 0.900 ns | worst of five corners (ss_cold) |
+| Checkerboard and inverse, all 16 rows, 100 MHz | 0 bit errors | 0 | each of the five corners |
+| Read energy per access | at most 1.0 pJ | 0.831 pJ | tt |
+| Bitcell write margin, mean less 3 sigma | at least 100 mV | 187 mV | fs_cold, 50 samples |
+| Bitcell read margin, mean less 3 sigma | at least 100 mV | 545 mV | worse of sf_hot and ss_cold, 50 samples |
+| Bitcell read current, mean less 3 sigma | at least 40 uA | 68.4 uA | ss_cold, 50 samples |
+
+The last three rows are the project's own. The model, logic and flow rows are not measured yet and stand in `signoff/pending`.
+
+The sense and checkerboard benches of the same run also print the figures below, per corner.
+
+| Figure | tt | ss_cold | ff_hot | fs_cold | sf_hot |
+|---|---|---|---|---|---|
+| SAE to DOUT, reading 0 / reading 1 (ns) | 0.373 / 0.357 | 0.573 / 0.531 | 0.285 / 0.278 | 0.459 / 0.419 | 0.332 / 0.328 |
+| SAE to latch strobe (ns) | 0.144 | 0.224 | 0.103 | 0.166 | 0.132 |
+| Strobe to SO or SOB, worse (ns) | 0.151 | 0.214 | 0.123 | 0.184 | 0.135 |
+| SO or SOB to DOUT, worse (ns) | 0.084 | 0.140 | 0.064 | 0.114 | 0.071 |
+| A_eff of the preamp at the strobe | 5.08 | 5.04 | 4.53 | 4.80 | 4.67 |
+| Tail current at the strobe, first read after power-up, over settled | 1.016 | 1.010 | 1.007 | 0.992 | 1.025 |
+| Word line to data out (ns) | 0.713 | 0.900 | 0.627 | 0.794 | 0.673 |
+| Least DOUT margin at the read sample (mV) | 900 | 810 | 989 | 810 | 990 |
+| Least PRE_B to WL separation at the pins (ps) | 183 | 176 | 186 | 181 | 184 |
+
+Of the 0.831 pJ read at tt, the preamp and its bias take 0.195 pJ. The SL split at the strobe is about 35 mV for a 50 mV bitline split, because the preamp's input loads the sense lines. One offset sample takes about 6 s of CPU, a whole-column access or energy run about 4.5 s, and a 128-cycle checkerboard about 60 to 70 s.
 
 ## Using it
 
