@@ -106,7 +106,7 @@ Python with numpy and scipy reads the waveforms that the decks write and prints 
 
 ## Status
 
-The column is built as transistors on the schematic and works at all five corners. The layout of the sense core, the column model, the control logic and its flow, and the planted faults are not built yet. Each of them, and every limit not yet met, is a row of `signoff/pending`, which `make test` prints.
+The column is built as transistors on the schematic and works at all five corners. The layout of the sense core, the column model, the control logic and its flow, and the planted faults are not built yet. Each of them, and every limit not yet met, is a row of `signoff/pending`, which `make test` prints. The bias is a resistor into a diode and is not self-biased, and the column has no feedback amplifier, so no start-up or stability row applies.
 
 ## Folders
 
