@@ -45,6 +45,9 @@ Bias switch at ss_cold
 lvt fingers at 1 um
    nfet_01v8_lvt fingers of 1 um at L = 0.25 um fall in a model bin with negative Dsub and u0, which is a fatal error in ngspice. The fingers are 2 um.
 
+Sizing runs without the HSPICE compatibility mode
+   Early preamp sizing runs loaded the kit without ngbehavior=hsa, which signoff's own decks set, and gave a mirror ratio of 5.5 instead of 4 for multi-finger devices. Every size was redone with hsa, and the offset command sets ngbehavior=hsa and ng_nomodcheck itself, because a libngspice session does not read signoff's start-up file.
+
 Offset search at zero mismatch
    A latch with no mismatch stays balanced at exactly zero split, and at ss_cold a decision near the flip point takes up to 1 ns. Bisection midpoints never land on exactly zero, a balanced latch closes the bracket at that point, and the latch gets 1.4 ns to decide.
 
