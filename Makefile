@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
-CELLS := bitcell precharge write_driver sense_amp sr_latch
+CELLS := bitcell precharge write_driver sense_core sense_amp sr_latch
 SCHEMATICS := $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
 SIM_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/xschem/lvs/%.spice)
@@ -19,7 +19,7 @@ all: deps build results
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-build: netlist column decks
+build: netlist column decks layout
 
 # Netlist leaf cells
 netlist: $(SIM_NETLISTS) $(LVS_NETLISTS)
@@ -40,6 +40,21 @@ decks: $(DECKS)
 
 $(DECKS) &: scripts/gen_benches.py assaysense/stimulus.py
 	$(PYTHON) scripts/gen_benches.py
+
+# Draw the sense core and plot it
+.PHONY: layout layout-png
+
+layout: build/layout/sense_core.gds
+
+build/layout/sense_core.gds: layout/sense_core.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null || { rm -f $@; exit 1; }
+	test -f $@
+
+layout-png: doc/sense_core_layout.png
+
+doc/sense_core_layout.png: build/layout/sense_core.gds scripts/plot_layout.py
+	$${PYTHON_EXE:-/opt/eda/bin/python} scripts/plot_layout.py --gds $< --png $@
 
 # Run the column at tt
 results: build

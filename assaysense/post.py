@@ -85,6 +85,12 @@ def energy(wave, bench):
     reads = stimulus.expected_reads(bench.cycles, bench.state)[1:]
     check_reads(wave, bench, reads)
 
+    # Find R_D from the replica load, which has the whole supply across it
+    replica = float(np.median(np.abs(wave[stimulus.LOAD_REPLICA])))
+    if not replica > 0:
+        raise PostError("the load replica carries no current")
+    load_ohms = vdd / replica
+
     # Take whole cycles, so each holds the restore of the read before it
     energies = {}
     sense = {}
@@ -94,7 +100,8 @@ def energy(wave, bench):
         energies[f"e_read{bit}_pj"] = joules * 1e12
 
         # Split off the preamp and bias charge
-        drawn = sum(np.abs(wave[name]) for name in stimulus.PREAMP_CURRENTS + stimulus.BIAS_CURRENTS)
+        drawn = sum(vdd - wave[name] for name in stimulus.PREAMP_OUTPUTS) / load_ohms
+        drawn = drawn + sum(np.abs(wave[name]) for name in stimulus.BIAS_CURRENTS)
         coulombs = measure.integrate(wave.time, drawn, start, end)
         sense[f"e_preamp_bias_read{bit}_pj"] = coulombs * vdd * 1e12
 
@@ -102,6 +109,7 @@ def energy(wave, bench):
     figures.update(sense)
     figures["e_read_pj"] = measure.worst(energies)[1]
     figures["e_preamp_bias_pj"] = measure.worst(sense)[1]
+    figures["r_load_ohm"] = load_ohms
     return figures
 
 

@@ -1,5 +1,12 @@
 assaysense sense bench, 50 mV split through the read mux
 
+* Cells that are not drawn, and sense_amp, the level above the drawn core.
+* signoff replaces the copies of listed cells with its own.
+.include build/xschem/precharge.spice
+.include build/xschem/sense_amp.spice
+.include build/xschem/sr_latch.spice
+.include build/xschem/bitcell.spice
+
 * Supplies
 Vvdd vdd 0 {vdd}
 Vvdrv vdrv 0 {vdd}
@@ -40,12 +47,12 @@ Cbl1 bl1 0 8.9f
 Cblb1 blb1 0 8.9f
 
 * Split: the read line falls 50 mV from WL time to SAE, through 1 kohm.
-* Cycles 0 to 3 read 1, 0, 1 and 1, so cycles 1 and 2 follow a read of the
-* opposite value.
-Vsrc_bl0 src_bl0 0 PWL(0 {vdd} 15.2n {vdd} 15.5n {vdd-0.05} 19.5n {vdd-0.05} 19.7n {vdd})
-Vsrc_blb0 src_blb0 0 PWL(0 {vdd} 5.2n {vdd} 5.5n {vdd-0.05} 9.5n {vdd-0.05} 9.7n {vdd}
-+ 25.2n {vdd} 25.5n {vdd-0.05} 29.5n {vdd-0.05} 29.7n {vdd}
+* Cycles 0 to 3 read 1, 0, 1 and 0, so each read after the first follows a
+* read of the opposite value and moves DOUT.
+Vsrc_bl0 src_bl0 0 PWL(0 {vdd} 15.2n {vdd} 15.5n {vdd-0.05} 19.5n {vdd-0.05} 19.7n {vdd}
 + 35.2n {vdd} 35.5n {vdd-0.05} 39.5n {vdd-0.05} 39.7n {vdd})
+Vsrc_blb0 src_blb0 0 PWL(0 {vdd} 5.2n {vdd} 5.5n {vdd-0.05} 9.5n {vdd-0.05} 9.7n {vdd}
++ 25.2n {vdd} 25.5n {vdd-0.05} 29.5n {vdd-0.05} 29.7n {vdd})
 Rsrc_bl0 src_bl0 bl0 1000
 Rsrc_blb0 src_blb0 blb0 1000
 
@@ -78,17 +85,19 @@ Xdrv_wl in_wl 0 0 vdrv vdrv wl sky130_fd_sc_hd__inv_2
 * DOUT starts low, so the first read moves it
 .ic v(dout)=0
 
-.save v(vdd) v(sae) v(sl) v(slb) v(so) v(sob) v(dout) v(xsa.clk) v(xsa.po) v(xsa.pn) v(xsa.bias)
-.save @m.xsa.x1.xm3.msky130_fd_pr__nfet_01v8_lvt[id]
+.save v(vdd) v(sae) v(sl) v(slb) v(so) v(sob) v(dout) v(xsa.clk) v(xsa.xcore.po) v(xsa.xcore.pn) v(xsa.bias)
 
 .control
 set num_threads=1
 tran 5p 40n
 let half = v(vdd)[0] / 2
 
-* Find the edges of each cycle
+* Find the edges of each read: SOB falls and DOUT rises in the reads of 1
+* (cycles 0 and 2), SO falls and DOUT falls in the reads of 0 (cycles 1 and 3)
 meas tran sae0 when v(sae)=half rise=1
 meas tran clk0 when v(xsa.clk)=half rise=1
+meas tran sob0 when v(sob)=half fall=1
+meas tran dout0 when v(dout)=half rise=1
 meas tran sae1 when v(sae)=half rise=2
 meas tran clk1 when v(xsa.clk)=half rise=2
 meas tran so1 when v(so)=half fall=1
@@ -97,50 +106,65 @@ meas tran sae2 when v(sae)=half rise=3
 meas tran clk2 when v(xsa.clk)=half rise=3
 meas tran sob2 when v(sob)=half fall=2
 meas tran dout2 when v(dout)=half rise=2
+meas tran sae3 when v(sae)=half rise=4
 meas tran clk3 when v(xsa.clk)=half rise=4
+meas tran so3 when v(so)=half fall=2
+meas tran dout3 when v(dout)=half fall=2
 
 * Check that DOUT holds each read's value at the end of its cycle
 meas tran dout_end0 find v(dout) at=9.8n
 meas tran dout_end1 find v(dout) at=19.8n
 meas tran dout_end2 find v(dout) at=29.8n
 meas tran dout_end3 find v(dout) at=39.8n
-let reads_wrong = (dout_end0 lt half) + (dout_end1 gt half) + (dout_end2 lt half) + (dout_end3 lt half)
+let reads_wrong = (dout_end0 lt half) + (dout_end1 gt half) + (dout_end2 lt half) + (dout_end3 gt half)
 
 * Check that the bias stays off from SAE falling to the next precharge
-meas tran bias_off_v max v(xsa.bias) from=27n to=29.9n
+meas tran bias_off1 max v(xsa.bias) from=17n to=19.9n
+meas tran bias_off2 max v(xsa.bias) from=27n to=29.9n
+let bias_off_v = max(bias_off1, bias_off2)
 
-* Tail current at the strobe, first read after power-up against a settled bias
-meas tran itail0 find @m.xsa.x1.xm3.msky130_fd_pr__nfet_01v8_lvt[id] when v(xsa.clk)=half rise=1
-meas tran itail3 find @m.xsa.x1.xm3.msky130_fd_pr__nfet_01v8_lvt[id] when v(xsa.clk)=half rise=4
+* DOUT beyond the rails, as SO and SOB switch and reset
+meas tran dout_max max v(dout) from=5n to=40n
+meas tran dout_min min v(dout) from=5n to=40n
+let dout_over_mv = (dout_max - v(vdd)[0]) * 1e3
+let dout_under_mv = -dout_min * 1e3
 
-* Preamp gain at the strobe for each polarity
-meas tran po1 find v(xsa.po) when v(xsa.clk)=half rise=2
-meas tran pn1 find v(xsa.pn) when v(xsa.clk)=half rise=2
-meas tran sl1 find v(sl) when v(xsa.clk)=half rise=2
-meas tran slb1 find v(slb) when v(xsa.clk)=half rise=2
-meas tran po2 find v(xsa.po) when v(xsa.clk)=half rise=3
-meas tran pn2 find v(xsa.pn) when v(xsa.clk)=half rise=3
-meas tran sl2 find v(sl) when v(xsa.clk)=half rise=3
-meas tran slb2 find v(slb) when v(xsa.clk)=half rise=3
+* Preamp load current at the strobe, first read after power-up against a
+* settled bias, from the drop across the two equal loads
+let load_drop = 2 * v(vdd) - v(xsa.xcore.po) - v(xsa.xcore.pn)
+meas tran load0 find load_drop when v(xsa.clk)=half rise=1
+meas tran load3 find load_drop when v(xsa.clk)=half rise=4
+
+* Preamp gain at the strobe in each read
+let preamp_split = v(xsa.xcore.po) - v(xsa.xcore.pn)
+let line_split = v(sl) - v(slb)
+meas tran out0 find preamp_split when v(xsa.clk)=half rise=1
+meas tran in0 find line_split when v(xsa.clk)=half rise=1
+meas tran out1 find preamp_split when v(xsa.clk)=half rise=2
+meas tran in1 find line_split when v(xsa.clk)=half rise=2
+meas tran out2 find preamp_split when v(xsa.clk)=half rise=3
+meas tran in2 find line_split when v(xsa.clk)=half rise=3
 
 * Figures
-let t_sae_dout_read0_ns = (dout1 - sae1) * 1e9
-let t_sae_dout_read1_ns = (dout2 - sae2) * 1e9
+let t_sae_dout_first_ns = (dout0 - sae0) * 1e9
+let t_sae_dout_read0_ns = max((dout1 - sae1) * 1e9, (dout3 - sae3) * 1e9)
+let t_sae_dout_read1_ns = max(t_sae_dout_first_ns, (dout2 - sae2) * 1e9)
 let t_sae_dout_ns = max(t_sae_dout_read0_ns, t_sae_dout_read1_ns)
 let t_sae_strobe_ns = (clk1 - sae1) * 1e9
 let t_strobe_so_read0_ns = (so1 - clk1) * 1e9
 let t_strobe_so_read1_ns = (sob2 - clk2) * 1e9
-let t_so_dout_read0_ns = (dout1 - so1) * 1e9
-let t_so_dout_read1_ns = (dout2 - sob2) * 1e9
-let tail_fraction_first = itail0 / itail3
-let aeff_read0 = (po1 - pn1) / (sl1 - slb1)
-let aeff_read1 = (po2 - pn2) / (sl2 - slb2)
-let split_read0_mv = (slb1 - sl1) * 1e3
-let split_read1_mv = (sl2 - slb2) * 1e3
-print reads_wrong
-print t_sae_dout_ns t_sae_dout_read0_ns t_sae_dout_read1_ns
+let t_so_dout_read0_ns = max((dout1 - so1) * 1e9, (dout3 - so3) * 1e9)
+let t_so_dout_read1_ns = max((dout0 - sob0) * 1e9, (dout2 - sob2) * 1e9)
+let load_fraction_first = load0 / load3
+let aeff_first = out0 / in0
+let aeff_read0 = out1 / in1
+let aeff_read1 = out2 / in2
+let split_read0_mv = -in1 * 1e3
+let split_read1_mv = in2 * 1e3
+print reads_wrong bias_off_v dout_over_mv dout_under_mv
+print t_sae_dout_ns t_sae_dout_read0_ns t_sae_dout_read1_ns t_sae_dout_first_ns
 print t_sae_strobe_ns t_strobe_so_read0_ns t_strobe_so_read1_ns
 print t_so_dout_read0_ns t_so_dout_read1_ns
-print tail_fraction_first aeff_read0 aeff_read1 split_read0_mv split_read1_mv
+print load_fraction_first aeff_first aeff_read0 aeff_read1 split_read0_mv split_read1_mv
 .endc
 .end

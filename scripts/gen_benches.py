@@ -17,6 +17,8 @@ def main():
     parser.add_argument("--out", default="benches", help="folder for the decks")
     parser.add_argument("--column", default="netlist/column.spice",
                         help="column netlist that the decks include")
+    parser.add_argument("--sense-amp", default="build/xschem/sense_amp.spice",
+                        help="sense amplifier netlist, a level above the drawn core")
     parser.add_argument("benches", nargs="*", default=list(stimulus.BENCHES),
                         help="benches to write (default: all)")
     args = parser.parse_args()
@@ -31,7 +33,7 @@ def main():
             parser.error(f"unknown bench {name}")
         bench = stimulus.BENCHES[name]
         path = out / f"{name}.sp"
-        path.write_text(stimulus.deck(bench, timing, column=args.column))
+        path.write_text(stimulus.deck(bench, timing, column=args.column, sense_amp=args.sense_amp))
         print(f"gen_benches: wrote {path} ({len(bench.cycles)} cycles, t_WS {args.t_ws_ns} ns)")
 
 

@@ -1,5 +1,8 @@
 """Column post-processing tests on synthetic waveforms"""
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -134,13 +137,23 @@ def test_energy_known_charge(tmp_path, monkeypatch, capsys, charge1, charge0):
     signals = access_signals(bench, 0.7)
     signals["i(vvdd)"] = current
 
-    # Give each pair device a tenth of the charge, and the PMOS head switch a
-    # twentieth, which ngspice reports as a negative drain current
-    for name, share in zip(stimulus.PREAMP_CURRENTS + stimulus.BIAS_CURRENTS, (0.1, 0.1, -0.05)):
+    # Pass a tenth of the charge through each preamp load of 4 kohm, as a drop
+    # below VDD, and a twentieth through the PMOS head switch, which ngspice
+    # reports as a negative drain current
+    load_ohms = 4000.0
+    signals[stimulus.LOAD_REPLICA] = Signal(-VDD / load_ohms)
+    for name in stimulus.PREAMP_OUTPUTS:
+        output = Signal(VDD)
+        for index, picocoulombs in enumerate([0.5, charge1, charge0]):
+            start = index * PERIOD + 5.5 * NS
+            output.step(start, VDD - 0.1 * picocoulombs * 1e-3 * load_ohms)
+            output.step(start + 1 * NS, VDD)
+        signals[name] = output
+    for name in stimulus.BIAS_CURRENTS:
         drain = Signal(0.0)
         for index, picocoulombs in enumerate([0.5, charge1, charge0]):
             start = index * PERIOD + 5.5 * NS
-            drain.step(start, share * picocoulombs * 1e-3)
+            drain.step(start, -0.05 * picocoulombs * 1e-3)
             drain.step(start + 1 * NS, 0.0)
         signals[name] = drain
     write_case(tmp_path, bench, signals)
@@ -154,6 +167,15 @@ def test_energy_known_charge(tmp_path, monkeypatch, capsys, charge1, charge0):
     assert figures["e_preamp_bias_read1_pj"] == pytest.approx(VDD * 0.25 * charge1, rel=1e-3)
     assert figures["e_preamp_bias_read0_pj"] == pytest.approx(VDD * 0.25 * charge0, rel=1e-3)
     assert figures["e_preamp_bias_pj"] == pytest.approx(VDD * 0.25 * 0.40, rel=1e-3)
+    assert figures["r_load_ohm"] == pytest.approx(load_ohms, rel=1e-6)
+
+
+def test_load_replica_matches_preamp():
+    schematic = (Path(__file__).resolve().parent.parent / "xschem" / "preamp.sch").read_text()
+    loads = re.findall(r"name=R[12] W=([0-9.]+) L=([0-9.]+) model=res_high_po", schematic)
+    assert len(loads) == 2
+    for width, length in loads:
+        assert (float(width), float(length)) == (stimulus.PREAMP_LOAD["W"], stimulus.PREAMP_LOAD["L"])
 
 
 def checkerboard_signals(bench, delays=None, flip=()):

@@ -8,9 +8,9 @@ T {Resistively loaded lvt preamp} -100 -420 0 0 0.4 0.4 {}
 T {OUTP is the drain of the INN device, so OUTP rises against OUTN when INP > INN.
 The tail switch sits above the current source, so the mirror gate sees only the
 switch's drain swing and not a source step.} -100 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=R1 W=1.2 L=15 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 300 -200 0 0 {name=R2 W=1.2 L=15 model=res_high_po spiceprefix=X mult=1}
-T {R_D 4.4 kohm, 1.2 x 15 um: dR/R adds 0.5 mV at the input.
+C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=R1 W=1.41 L=17.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -200 0 0 {name=R2 W=1.41 L=17.8 model=res_high_po spiceprefix=X mult=1}
+T {R_D 4.4 kohm, 1.41 x 17.8 um, a width the kit characterises: dR/R adds under 0.5 mV at the input.
 A = gm R_D is 4.9 and tau = R_D C_out 80 ps at tt} 340 -240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=l2 lab=OUTN}
@@ -68,13 +68,6 @@ C {devices/lab_pin.sym} 820 250 0 0 {name=l39 lab=ENB}
 C {devices/lab_pin.sym} 780 280 0 0 {name=l40 lab=EN}
 C {devices/lab_pin.sym} 820 310 0 0 {name=l41 lab=VSS}
 C {devices/lab_pin.sym} 820 280 0 0 {name=l42 lab=VSS}
-C {devices/capa.sym} 600 -200 0 0 {name=C1 value=2f m=1 lvs_ignore=open}
-C {devices/capa.sym} 700 -200 0 0 {name=C2 value=2f m=1 lvs_ignore=open}
-T {Output wires to the latch} 580 -270 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 600 -230 0 0 {name=l43 lab=OUTP}
-C {devices/lab_pin.sym} 600 -170 0 0 {name=l44 lab=VSS}
-C {devices/lab_pin.sym} 700 -230 0 0 {name=l45 lab=OUTN}
-C {devices/lab_pin.sym} 700 -170 0 0 {name=l46 lab=VSS}
 C {devices/ipin.sym} -300 -100 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -300 -70 0 0 {name=p2 lab=INN}
 C {devices/ipin.sym} -300 -40 0 0 {name=p3 lab=EN}

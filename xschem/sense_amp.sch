@@ -9,23 +9,16 @@ T {SL drives the preamp's INP and SLB its INN. The tail switch takes SAE as it i
 The latch reads PO against PN, so reading 1 (SL above SLB) pulls LN and then SOB low.
 The bias string is switched at both ends: its foot by PRE_B and its head by FLAG,
 which rises once SON or SOBN has risen and clears while PRE_B is low.} -400 -520 0 0 0.2 0.2 {}
-C {preamp.sym} 0 0 0 0 {name=x1}
-C {devices/lab_pin.sym} -100 -60 0 0 {name=l1 lab=SL}
-C {devices/lab_pin.sym} -100 -20 0 0 {name=l2 lab=SLB}
-C {devices/lab_pin.sym} -100 20 0 0 {name=l3 lab=SAE}
-C {devices/lab_pin.sym} -100 60 0 0 {name=l4 lab=BIAS}
-C {devices/lab_pin.sym} 100 -40 0 0 {name=l5 lab=PO}
-C {devices/lab_pin.sym} 100 40 0 0 {name=l6 lab=PN}
-C {devices/lab_pin.sym} 0 -100 0 0 {name=l7 lab=VDD}
-C {devices/lab_pin.sym} 0 100 0 0 {name=l8 lab=VSS}
-C {strongarm.sym} 400 0 0 0 {name=x2}
-C {devices/lab_pin.sym} 300 -40 0 0 {name=l9 lab=PO}
-C {devices/lab_pin.sym} 300 0 0 0 {name=l10 lab=PN}
-C {devices/lab_pin.sym} 300 40 0 0 {name=l11 lab=CLK}
-C {devices/lab_pin.sym} 500 -40 0 0 {name=l12 lab=LP}
-C {devices/lab_pin.sym} 500 40 0 0 {name=l13 lab=LN}
-C {devices/lab_pin.sym} 400 -100 0 0 {name=l14 lab=VDD}
-C {devices/lab_pin.sym} 400 100 0 0 {name=l15 lab=VSS}
+C {sense_core.sym} 0 0 0 0 {name=xcore}
+C {devices/lab_pin.sym} -100 -80 0 0 {name=l1 lab=SL}
+C {devices/lab_pin.sym} -100 -40 0 0 {name=l2 lab=SLB}
+C {devices/lab_pin.sym} -100 0 0 0 {name=l3 lab=SAE}
+C {devices/lab_pin.sym} -100 40 0 0 {name=l4 lab=BIAS}
+C {devices/lab_pin.sym} -100 80 0 0 {name=l11 lab=CLK}
+C {devices/lab_pin.sym} 100 -40 0 0 {name=l12 lab=LP}
+C {devices/lab_pin.sym} 100 40 0 0 {name=l13 lab=LN}
+C {devices/lab_pin.sym} 0 -140 0 0 {name=l7 lab=VDD}
+C {devices/lab_pin.sym} 0 140 0 0 {name=l8 lab=VSS}
 T {Bias: eight 0.35 x 15 um high-po units (R1 to R8, 127 kohm) into a 1 um diode, about 9 uA at tt.
 The 8 um tail carries about 16 times the diode current at tt, because the 1 um diode finger
 has a higher threshold than the tail's 2 um fingers. The narrow string keeps the bias charge
@@ -185,7 +178,7 @@ C {devices/lab_pin.sym} 1620 550 0 0 {name=l401 lab=NK}
 C {devices/lab_pin.sym} 1580 580 0 0 {name=l402 lab=PRE_B}
 C {devices/lab_pin.sym} 1620 610 0 0 {name=l403 lab=VSS}
 C {devices/lab_pin.sym} 1620 580 0 0 {name=l404 lab=VSS}
-T {Strobe: CLK follows SAE through two 1.2 x 19 um high-po units (R11, R12) into the gate of the
+T {Strobe: CLK follows SAE through two 1.41 x 22.5 um high-po units (R11, R12) of the loads' width into the gate of the
 CLK inverter, a replica of R_D C_out with no separate capacitor: 145 ps at tt and 225 ps at ss_cold. The inverter's NMOS is 1 um, so
 little current flows through it while RB ramps down. CLK falls slowly after SAE falls, which
 only delays the latch reset.} 1980 190 0 0 0.15 0.15 {}
@@ -201,11 +194,11 @@ C {devices/lab_pin.sym} 2020 480 0 0 {name=l411 lab=VSS}
 C {devices/lab_pin.sym} 2020 450 0 0 {name=l412 lab=VSS}
 T {RA N 2 / P 0.84: the falling edge starts the strobe,
 the rising one only resets it} 2040 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2150 300 0 0 {name=R11 W=1.2 L=19 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2150 300 0 0 {name=R11 W=1.41 L=22.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2150 270 0 0 {name=l413 lab=RA}
 C {devices/lab_pin.sym} 2150 330 0 0 {name=l414 lab=RM}
 C {devices/lab_pin.sym} 2130 300 0 0 {name=l415 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2250 300 0 0 {name=R12 W=1.2 L=19 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2250 300 0 0 {name=R12 W=1.41 L=22.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2250 270 0 0 {name=l416 lab=RM}
 C {devices/lab_pin.sym} 2250 330 0 0 {name=l417 lab=RB}
 C {devices/lab_pin.sym} 2230 300 0 0 {name=l418 lab=VSS}

@@ -70,13 +70,6 @@ C {devices/lab_pin.sym} 920 -280 0 0 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 880 -250 0 0 {name=l42 lab=CLK}
 C {devices/lab_pin.sym} 920 -220 0 0 {name=l43 lab=Y}
 C {devices/lab_pin.sym} 920 -250 0 0 {name=l44 lab=VDD}
-C {devices/capa.sym} 600 -50 0 0 {name=C1 value=1f m=1 lvs_ignore=open}
-C {devices/capa.sym} 700 -50 0 0 {name=C2 value=1f m=1 lvs_ignore=open}
-T {Output wires} 590 -120 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 600 -80 0 0 {name=l45 lab=OUTP}
-C {devices/lab_pin.sym} 600 -20 0 0 {name=l46 lab=VSS}
-C {devices/lab_pin.sym} 700 -80 0 0 {name=l47 lab=OUTN}
-C {devices/lab_pin.sym} 700 -20 0 0 {name=l48 lab=VSS}
 C {devices/ipin.sym} -300 -100 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -300 -70 0 0 {name=p2 lab=INN}
 C {devices/ipin.sym} -300 -40 0 0 {name=p3 lab=CLK}
