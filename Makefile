@@ -11,7 +11,7 @@ DECKS := benches/access.sp benches/energy.sp benches/checkerboard.sp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COLUMN_BENCHES := sense access energy checkerboard
 
-.PHONY: all deps build netlist column decks results test pytest signoff pending clean
+.PHONY: all deps build netlist column decks results test pytest signoff pending crossings clean
 
 all: deps build results
 
@@ -64,6 +64,12 @@ results: build
 	@for bench in $(COLUMN_BENCHES); do \
 	    tail -n +3 build/signoff/assaysense.sim.$$bench/spec/table.md; \
 	done | sed '1i | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|'
+
+# Run each block's shortest bench at the crossings of the specification's
+# ranges, outside CI
+crossings: build
+	signoff sim crossings/crossings.toml bitcell offset sense capture access checkerboard --out build/crossings
+	@cat build/crossings/spec/table.md
 
 test: build pytest signoff pending
 
