@@ -107,3 +107,73 @@ The plan of the read column was reviewed before any design work, by reading and 
      - Serious
      - Not built yet. The control logic must pass sae_in to SAE only in a registered read, and its bench must pulse sae_in in every cycle and check that DOUT and q hold through write and idle cycles. The column benches send SAE only in reads.
      - signoff/pending (column_ctrl_sae)
+
+Review of the first landing
+---------------------------
+
+The first landed column was run on the schematic with mismatch at every corner and with seeds other than CI's, and its netlists and benches were read. The cases below came out of that, and each is now covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - In the old output latch a path from SO to VSS ran through M5 (gate DOUT) and M4 (gate QB). At ss_cold, offset bench, 40 samples with seed 99, two samples decided a 1, DOUT rose, that path pulled SO down to 0.30 V against its 0.84 um PMOS, QB never fell, and DOUT fell to 0.57 V when SOB reset. The same stuck state followed a slow decision at tt (1 of 200, seed 777), ff_hot and fs_cold (1 of 40, seed 99).
+     - Serious
+     - The output latch takes SO and SOB on gates only, and sets or resets both DOUT and its complement, with a keeper that holds DOUT through the reset.
+     - row sense_mismatch (40 samples at each corner); the offset bench lets SAE fall after each decision and fails a sample whose DOUT loses the bit or whose output stage does not follow the latch. On the old latch the new offset bench failed 9 of 40 samples at ss_cold with seed 99.
+   * - D2
+     - Offset sigma was judged at tt alone. With 40 samples and seed 99 it was 3.70 mV at ss_cold, 4.31 at ff_hot, 3.78 at fs_cold and 4.50 at sf_hot.
+     - Serious
+     - The same limit of 6 mV is held at the four other corners.
+     - row offset_sigma_corners (40 samples)
+   * - D3
+     - A sample whose latch was still resolving at the end of the window stopped the offset search ("SO and SOB both low" at -0.38 mV), so the row was not measured under that seed.
+     - Medium
+     - A latch whose outputs are away from both rails closes the bracket. A latch output at a rail whose buffered output does not follow fails the sample.
+     - pytest cases of both, and of the reread just outside the bracket
+   * - D4
+     - The sense bench computed reads_wrong but no row judged it, and its last read repeated the value before it, so a read that never decided hid behind DOUT.
+     - Medium
+     - The bench reads 1, 0, 1 and 0, so every read after the first moves DOUT, and the first read after power-up counts in the delay.
+     - row sense_reads at every corner
+   * - D5
+     - With the gates of the bias head switch and pull-down tied to VSS the bias never turned off, read energy rose from 0.83 to 0.95 pJ, and every row still passed.
+     - Medium
+     - The sense bench prints the bias gate voltage from SAE falling to the next precharge.
+     - row bias_off (at most 50 mV) at every corner; planted fault tests/faults/dead_flag.patch, which fails it
+
+Review of the new output latch
+------------------------------
+
+Before the new output latch was simulated in the column, its first cut was reviewed with the specification, the plan and the block alone, by working cases through it by hand and in small testbenches of the latch alone. The review stopped at the findings below. The first cut drove DOUT alone, through a 2 um PMOS from SOB and a 1.5 um NMOS from an inverter of SO, against a keeper whose feedback devices were 0.42/0.5 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A read decided late leaves SO or SOB low only briefly, because the latch resets when CLK falls. At ss_cold the first cut needed SOB low for 246 ps (224 to 279 ps over 10 mismatch seeds) to keep a 1. A 238 ps SOB pulse took DOUT past VDD/2 in 130 ps, to 1.04 V, and back to 0 V, and the inv_4 load swung fully. Near the threshold DOUT hung between the rails for several ns, because the 0.5 um keeper devices have little gain at mid-rail at 1.62 V.
+     - Serious
+     - SOB also pulls DB down through an inverter and a 1 um NMOS, and SO pulls DB up through a 1 um PMOS, so both nodes are driven, and the keeper is at minimum length. The shortest pulse kept at ss_cold is now 123 ps, 131 ps at most over 20 mismatch samples.
+     - capture bench; rows latch_capture (at most the 0.20 ns SO-to-DOUT budget, every corner) and latch_capture_mismatch (20 samples at ss_cold and fs_cold)
+   * - L2
+     - The schematic's notes gave the pull-up 50 ps at ss_cold (131 ps measured) and the keeper a tenth of the drivers (0.42 measured).
+     - Minor
+     - The notes give the reason for each size and no figure that a run did not make.
+     - none (the schematic's text)
+   * - L3
+     - DOUT falls two stages after SO, through CLR, where the plan asks for one stage on either edge.
+     - Minor
+     - Kept. One stage would need SO to carry DOUT's current, which is the cause of D1. The two-stage edge is the faster one (91 ps against 99 ps at ss_cold) and both are inside the 0.20 ns budget.
+     - capture bench prints both SO-to-DOUT delays; sense bench

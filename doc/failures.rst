@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the column was designed, with its cause and the fix that is now in the design. Each figure was measured on the schematic while the fix was made, by `signoff sim` of the bench that the entry names or by a scratch copy of that bench, at tt unless the entry names a corner.
+Each entry is a failure met while the column was designed, with its cause and the fix that is now in the design. Each figure was measured on the schematic while the fix was made, by `signoff sim` of the bench that the entry names or by a scratch copy of that bench, at tt unless the entry names a corner. The layout entries name no figure.
 
 Bitcell and array
 -----------------
@@ -20,6 +20,18 @@ RSEL_B switched with PRE_B
 
 Sense path
 ----------
+
+Output latch pulling on SO
+   The first output latch let DOUT fall through M3 and M5 into SO itself, one stage after SO, and held DOUT with a NAND keeper. Once DOUT had risen on a read of 1, M5 (gate DOUT) and M4 (gate QB) pulled SO down against its 0.84 um PMOS, QB never fell, and DOUT fell when SOB reset: 2 of 40 samples at ss_cold lost the read. The output latch now takes SO and SOB on gates only.
+
+Output latch that drove DOUT alone
+   The first replacement drove DOUT from SOB and from an inverter of SO against a keeper of 0.42/0.5 um feedback devices. A short SOB pulse from a late decision took DOUT past VDD/2 and back, because the long keeper still carried 0.42 of the pull-up's current at mid-rail at ss_cold, and near the threshold DOUT hung between the rails for ns. SOB and SO now also reset and set the complement DB, and the keeper is at minimum length, so the shortest pulse kept at ss_cold fell from 246 ps, in the review's testbench of the latch alone, to 123 ps in the capture bench.
+
+Tail current as the settling figure
+   The sense bench printed the tail device's current at the strobe on the first read after power-up, 1.02 of a settled read at tt. The drawn core renames that device, and the figure taken instead from the drop across the loads showed 0.67: between reads the pair's common source floats up, to 1.59 V after a long idle against 1.30 V one cycle after a read, and the tail spends its first 40 ps discharging it. A_eff at the strobe of that first read is 4.1 against 5.1 at tt. The offset bench starts every sample from that idle state, so its rows judge the worst case, and the sense bench now counts the first read in its delay and prints its A_eff.
+
+Preamp loads at an uncharacterised width
+   R_D and the strobe replica were 1.2 um wide, which the kit's res_high_po generator refuses: it draws 0.35, 0.69, 1.41, 2.85 and 5.73 um, the widths its models are characterised at. They are now 1.41 um wide with the length scaled for the same resistance (17.8 um for R_D, 22.5 um for the replica). The wider replica has more self-capacitance, so the strobe is 12 ps later at tt.
 
 Tail switch under the current source
    The SAE-gated switch at the foot of the tail kicked the mirror gate down through its gate-source capacitance, so the tail barely conducted at the strobe. The switch now sits above the current source.
@@ -74,3 +86,9 @@ Skewed output buffers
 
 Smaller latch cross-coupled pair
    Cross-coupled devices of 3 um and 4 um raised the offset sigma on 20 samples from 3.54 mV to 3.87 mV and 3.73 mV. They are 5 um.
+
+Layout
+------
+
+RPM lost from the GDS
+   A GDS that Magic wrote after `drc style drc(full)` had been loaded lacked the RPM layer over the res_high_po loads, so they extracted as generic poly resistors. The script writes the GDS before it loads the full DRC style.
