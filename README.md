@@ -11,25 +11,30 @@ assaysense is one read column of the SRAM macro in a SKY130 microcontroller. It 
             │     BL0 BLB0    BL1 BLB1
  RSEL_B[1:0]┴─► precharge, equalize, PMOS read mux ──► SL, SLB
  WE, WSEL[1:0], DIN ─► write driver, NMOS write mux ──► BL0..BLB1
- PRE_B, SAE ──► sense_amp [ bias, preamp ──► strobe ──► StrongARM ] ──► SO, SOB ──► sr_latch ──► DOUT
+ PRE_B, SAE ──► sense_amp [ bias, strobe, sense_core ( preamp ──► StrongARM ) ] ──► SO, SOB ──► sr_latch ──► DOUT
 ```
 
 ## Blocks
 
-Leaf cells are xschem schematics in `xschem/`. The column (`netlist/column.spice`) is SPICE above them, typed out by `scripts/gen_column.py` with the estimated wire loads of the array.
+Leaf cells are xschem schematics in `xschem/`. The sense core (`sense_core`, the preamp and the StrongARM latch) is also drawn in Magic by `layout/sense_core.tcl`, and every bench that holds it simulates its extraction (capacitance only). `sense_amp` is the level above the core, and the column (`netlist/column.spice`) is SPICE above the leaf cells, typed out by `scripts/gen_column.py` with the estimated wire loads of the array.
 
 | Cell | Ports | Contents |
 |---|---|---|
 | `bitcell` | BL BLB WL VDD VSS | 6T cell at logic rules, storage nodes Q (BL side) and QB |
 | `precharge` | BL0 BLB0 BL1 BLB1 SL SLB PRE_B RSEL_B0 RSEL_B1 VDD | PMOS precharge and equalize on both pairs and on SL, SLB, and the PMOS read mux |
 | `write_driver` | DIN WE WSEL0 WSEL1 BL0 BLB0 BL1 BLB1 VDD VSS | NMOS pull-downs through the NMOS write mux |
-| `sense_amp` | SL SLB PRE_B SAE SO SOB VDD VSS | bias, `preamp`, the latch strobe, `strongarm`, output buffers and the decision flag |
-| `preamp` (in `sense_amp`) | INP INN EN BIAS OUTP OUTN VDD VSS | nfet_01v8_lvt pair, res_high_po loads, tail source and switch |
-| `strongarm` (in `sense_amp`) | INP INN CLK OUTP OUTN VDD VSS | StrongARM latch, outputs reset high while CLK is low |
-| `sr_latch` | SO SOB DOUT VDD VSS | DOUT one stage after SO or SOB falls, held by a NAND latch |
+| `sense_amp` | SL SLB PRE_B SAE SO SOB VDD VSS | bias, the latch strobe, `sense_core`, output buffers and the decision flag |
+| `sense_core` (in `sense_amp`, drawn) | INP INN EN BIAS CLK OUTP OUTN VDD VSS | `preamp` and `strongarm`, joined by the inner nets PO and PN |
+| `preamp` (in `sense_core`) | INP INN EN BIAS OUTP OUTN VDD VSS | nfet_01v8_lvt pair, res_high_po loads, tail source and switch |
+| `strongarm` (in `sense_core`) | INP INN CLK OUTP OUTN VDD VSS | StrongARM latch, outputs reset high while CLK is low |
+| `sr_latch` | SO SOB DOUT VDD VSS | DOUT set one stage after SOB falls and reset two stages after SO falls, with both DOUT and its complement driven, held by a keeper while SO and SOB are high. SO and SOB reach only gates. |
 | `column` | WL0..WL15 PRE_B RSEL_B0 RSEL_B1 WE WSEL0 WSEL1 DIN SAE DOUT VDD VSS | the 16 x 2 array, the four periphery cells and the wire loads |
 
 A cell holds 1 when Q is high. Reading a 1 keeps BL and SL high, pulls BLB and SLB down, makes SOB fall and drives DOUT high.
+
+The drawn core is 11.2 um by 62.8 um (704 um2). The lvt pair is a two-row common-centroid array with a dummy at each end of each row, the two loads sit between end dummies, the latch is a mirror image about the pair's axis, and the tail, its switch and the reservoir capacitor sit on that axis. Every port and the inner nets PO and PN are labelled on metal.
+
+![sense_core layout](doc/sense_core_layout.png)
 
 ## Operation
 
@@ -48,46 +53,77 @@ PRE_B falls only after the word line has fallen. Stop the clock with PRE_B low (
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists of the leaf cells, the column netlist with its estimated wire loads, and the kit's models in ngspice). They were made by `signoff run signoff/assaysense.toml` inside `.ci/run` on a clean clone of commit 5df2a2a. No layout has been extracted yet, so no figure is from an extracted layout.
+The figures below were made by `signoff run` inside `.ci/run` on a clean clone of commit a6802db, unless a table names another run. In every run the sense core is its extracted layout and every other cell its schematic, with the column's estimated wire loads and the kit's models in ngspice. No figure here comes from a model.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| Sense-path offset sigma, input-referred, untrimmed | at most 6 mV (stretch 4 mV) | 3.89 mV | tt, 50 mismatch samples |
-| Sense enable to data out, 50 mV bitline split | at most 0.8 ns | 0.573 ns | worst of five corners (ss_cold) |
-| Word line to data out, whole column | at most 1.2 ns | 0.713 ns | tt |
-| Word line to data out, whole column | at most 2.0 ns (stretch 1.5 ns) | 0.900 ns | worst of five corners (ss_cold) |
+| Sense-path offset sigma, input-referred, untrimmed | at most 6 mV (stretch 4 mV) | 3.07 mV | tt, 50 mismatch samples |
+| Sense enable to data out, 50 mV bitline split | at most 0.8 ns | 0.607 ns | worst of five corners (ss_cold) |
+| Sense enable to data out, 50 mV bitline split, `signoff/sense_core.toml` | at most 0.8 ns | 0.613 ns | worst of five corners (ss_cold) |
+| Word line to data out, whole column | at most 1.2 ns | 0.743 ns | tt |
+| Word line to data out, whole column | at most 2.0 ns (stretch 1.5 ns) | 0.936 ns | worst of five corners (ss_cold) |
 | Checkerboard and inverse, all 16 rows, 100 MHz | 0 bit errors | 0 | each of the five corners |
-| Read energy per access | at most 1.0 pJ | 0.831 pJ | tt |
+| Read energy per access | at most 1.0 pJ | 0.923 pJ | tt |
+| Offset sigma at the other corners | at most 6 mV | 3.63 mV | worst of four corners (sf_hot), 40 samples each |
+| Reads that end with the wrong DOUT | 0 | 0 | each of the five corners |
+| Reads that end with the wrong DOUT, with mismatch | 0 | 0 | 40 samples at each of the five corners |
+| Bias gate from SAE falling to the next precharge | at most 50 mV | 3.8 mV | worst of five corners (ss_cold) |
+| Shortest SO or SOB pulse that DOUT keeps | at most 200 ps | 123 ps | worst of five corners (ss_cold) |
+| Shortest SO or SOB pulse that DOUT keeps, with mismatch | at most 200 ps | 131 ps | 20 samples at ss_cold and fs_cold |
 | Bitcell write margin, mean less 3 sigma | at least 100 mV | 187 mV | fs_cold, 50 samples |
 | Bitcell read margin, mean less 3 sigma | at least 100 mV | 545 mV | worse of sf_hot and ss_cold, 50 samples |
 | Bitcell read current, mean less 3 sigma | at least 40 uA | 68.4 uA | ss_cold, 50 samples |
 
-The last three rows are the project's own. The model, logic and flow rows are not measured yet and stand in `signoff/pending`.
+The first seven rows are the specification's and the rest are the project's own. The model, logic and flow rows are not measured yet and stand in `signoff/pending`. `signoff run signoff/sense_core.toml` in the same CI run found zero DRC errors (the kit's KLayout deck and Magic's full rules), matched the layout to the schematic, and caught the planted layout fault. Its sense delays on the extracted core are 0.404, 0.613, 0.307, 0.479 and 0.365 ns at tt, ss_cold, ff_hot, fs_cold and sf_hot, against 0.372, 0.559, 0.284, 0.436 and 0.340 ns with the core's schematic, which carries no wire loads now that the core is drawn (`signoff sim signoff/sense_core.toml sense --schematic` at the five corners on commit a6802db). The extraction adds 83 fF of wiring, 14.7 fF of it on PO and 14.6 fF on PN.
 
-The sense and checkerboard benches of the same run also print the figures below, per corner.
+The sense, access, checkerboard and capture benches of the same run also print the figures below, per corner.
 
 | Figure | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| SAE to DOUT, reading 0 / reading 1 (ns) | 0.373 / 0.357 | 0.573 / 0.531 | 0.285 / 0.278 | 0.459 / 0.419 | 0.332 / 0.328 |
-| SAE to latch strobe (ns) | 0.144 | 0.224 | 0.103 | 0.166 | 0.132 |
-| Strobe to SO or SOB, worse (ns) | 0.151 | 0.214 | 0.123 | 0.184 | 0.135 |
-| SO or SOB to DOUT, worse (ns) | 0.084 | 0.140 | 0.064 | 0.114 | 0.071 |
-| A_eff of the preamp at the strobe | 5.08 | 5.04 | 4.53 | 4.80 | 4.67 |
-| Tail current at the strobe, first read after power-up, over settled | 1.016 | 1.010 | 1.007 | 0.992 | 1.025 |
-| Word line to data out (ns) | 0.713 | 0.900 | 0.627 | 0.794 | 0.673 |
+| SAE to DOUT, reading 0 / reading 1 (ns) | 0.395 / 0.401 | 0.595 / 0.607 | 0.301 / 0.305 | 0.473 / 0.475 | 0.355 / 0.363 |
+| SAE to latch strobe (ns) | 0.172 | 0.272 | 0.121 | 0.199 | 0.156 |
+| Strobe to SO or SOB, worse (ns) | 0.159 | 0.231 | 0.128 | 0.198 | 0.140 |
+| SO or SOB to DOUT, worse (ns) | 0.068 | 0.101 | 0.055 | 0.076 | 0.065 |
+| A_eff of the preamp at the strobe, a read that follows a read | 4.91 | 4.83 | 4.27 | 4.47 | 4.71 |
+| A_eff at the strobe, first read after power-up | 3.99 | 4.21 | 3.53 | 3.53 | 4.19 |
+| Preamp load current at the strobe, first read after power-up, over settled | 0.78 | 0.82 | 0.79 | 0.71 | 0.86 |
+| DOUT above VDD / below VSS as SO and SOB switch (mV) | 48 / 38 | 36 / 29 | 53 / 45 | 42 / 30 | 52 / 44 |
+| Shortest SOB / SO pulse that DOUT keeps (ps) | 51 / 54 | 123 / 114 | 22 / 20 | 97 / 88 | 29 / 37 |
+| Word line to data out (ns) | 0.743 | 0.936 | 0.651 | 0.809 | 0.707 |
 | Least DOUT margin at the read sample (mV) | 900 | 810 | 989 | 810 | 990 |
-| Least PRE_B to WL separation at the pins (ps) | 183 | 176 | 186 | 181 | 184 |
+| Least PRE_B to WL separation at the pins (ps) | 184 | 176 | 186 | 181 | 184 |
 
-Of the 0.831 pJ read at tt, the preamp and its bias take 0.195 pJ. The SL split at the strobe is about 35 mV for a 50 mV bitline split, because the preamp's input loads the sense lines. One offset sample takes about 6 s of CPU, a whole-column access or energy run about 4.5 s, and a 128-cycle checkerboard about 60 to 70 s.
+The first read after power-up is the slowest read at every corner, because between reads the preamp pair's common source floats up and the tail first discharges it, so that read gets less gain at the strobe. The offset bench starts every sample from that state. Of the 0.923 pJ read at tt, the preamp and its bias take 0.228 pJ. The same read on the core's schematic takes 0.821 pJ (`signoff sim signoff/assaysense.toml energy --corner tt --schematic` on the sources of commit 5b41480), so the extracted wiring of the core costs about 0.10 pJ. The SL split at the strobe is 36 to 41 mV for a 50 mV bitline split, because the preamp's input loads the sense lines. One offset sample takes about 9 s of CPU, a whole-column access or energy run about 5 s, and a 128-cycle checkerboard about 60 to 70 s.
+
+### Mismatch with other seeds
+
+The mismatch rows were run again with seeds other than CI's. No sample failed in any of these runs.
+
+| Run | Figure | Result |
+|---|---|---|
+| `signoff sim signoff/assaysense.toml sense offset capture --seed 4242`, commit 341f352 | offset sigma, 50 samples at tt | 4.12 mV |
+| same | offset sigma, 40 samples at each other corner | 4.16 to 4.87 mV (worst sf_hot) |
+| same | reads wrong, 40 samples at each of the five corners | 0 |
+| same | shortest pulse kept, 20 samples at ss_cold and fs_cold | 129 ps |
+| `signoff sim signoff/assaysense.toml offset --corner tt --samples 200 --seed 777`, commit 341f352 | offset sigma, 200 samples at tt | 3.48 mV |
+
+A 50-sample estimate of sigma scatters by about 10 %, so the stretch limit of 4 mV is met at CI's seed and at 200 samples, and missed with seed 4242.
+
+### Crossings
+
+`make crossings` runs each block's shortest bench at four crossings of the specification's ranges that no corner holds: ss at 1.62 V and 105 C with high passives, ff at 1.62 V and 105 C, ss at 1.62 V and -40 C with low passives, and ff at 1.98 V and 105 C with high passives. Every row was met there. The worst figures were 0.564 ns SAE to DOUT and 0.894 ns WL to DOUT (both ss at 105 C), 3.87 mV offset sigma over 20 samples (ff, 1.98 V, 105 C, high passives), 55.1 uA cell read current (ss at 105 C) and 123 ps for the shortest pulse kept. `doc/crossings.rst` gives every figure and the run that made it.
 
 ## Using it
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice 45, xschem, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`, which this project needs as a tool. `signoff` holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, Netgen, KLayout, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`, which this project needs as a tool. `signoff` holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, netlists every leaf cell with xschem into `build/xschem/`, types out the column and its decks, runs the column benches at tt and prints the results table |
+| `make` | installs the Python packages, netlists every leaf cell with xschem into `build/xschem/`, draws the sense core, types out the column and its decks, runs the column benches at tt and prints the results table |
 | `make test` | runs the pytest tests and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | draws the sense core into `build/layout/sense_core.gds` with Magic, which fails on any DRC error in Magic's full rules |
+| `make layout-png` | plots the layout into `doc/sense_core_layout.png` |
+| `make crossings` | runs each block's shortest bench at the four crossings, outside CI, into `build/crossings/` |
 
 While you work on one bench, run it at one corner with `signoff sim signoff/assaysense.toml BENCH --corner tt`.
 
@@ -95,10 +131,11 @@ While you work on one bench, run it at one corner with `signoff sim signoff/assa
 
 | Bench | Kind | What it measures |
 |---|---|---|
-| `offset` | command, `python3 -m assaysense.offset` | the signed SL, SLB split at which the decision flips, by bisection to 0.1 mV inside one ngspice session per mismatch sample |
-| `sense` | deck | SAE to DOUT with a 50 mV bitline split through the read mux, both polarities, with the tail current at the strobe on the first read after power-up, A_eff at the strobe, and the SAE-to-strobe, strobe-to-SO and SO-to-DOUT delays |
+| `offset` | command, `python3 -m assaysense.offset` | the signed SL, SLB split at which the decision flips, by bisection to 0.1 mV inside one ngspice session per mismatch sample. Each trial lets SAE fall and the next precharge start, and fails where DOUT loses the decided bit or an output stage does not follow its latch output. A latch still resolving at the end of the window closes the bracket. |
+| `sense` | deck | SAE to DOUT with a 50 mV bitline split through the read mux, reading 1, 0, 1 and 0, so every read after the first moves DOUT. It prints the reads that end wrong, the bias gate after the decision, DOUT beyond the rails, A_eff and the preamp load current at the strobe (first read and settled), and the SAE-to-strobe, strobe-to-SO and SO-to-DOUT delays |
+| `capture` | deck | the shortest SOB and SO low pulse, at the pins, that the output latch keeps, by bisection inside one ngspice run, with SO and SOB driven through inv_2 and DOUT loaded as in the column |
 | `access` | deck, whole column | WL to DOUT, the worse of reading 0 and reading 1, each read following a read of the opposite value |
-| `energy` | deck, whole column | charge from the column's own VDD over one whole read cycle that follows a read |
+| `energy` | deck, whole column | charge from the column's own VDD over one whole read cycle that follows a read, with the preamp's share taken from the drop across its loads and a replica load on its own supply |
 | `checkerboard` | deck, whole column | checkerboard and its inverse written and read on all 32 cells at 100 MHz, bit errors, the least DOUT margin and the least PRE_B-to-WL separation |
 | `bitcell` | deck | write margin, read margin and read current of one cell with mismatch |
 
@@ -106,17 +143,19 @@ Python with numpy and scipy reads the waveforms that the decks write and prints 
 
 ## Status
 
-The column is built as transistors on the schematic and works at all five corners. The layout of the sense core, the column model, the control logic and its flow, and the planted faults are not built yet. Each of them, and every limit not yet met, is a row of `signoff/pending`, which `make test` prints. The bias is a resistor into a diode and is not self-biased, and the column has no feedback amplifier, so no start-up or stability row applies.
+The column is built as transistors and works at all five corners and the four crossings, with mismatch where it can fail, and with the sense core drawn and extracted. Two faults are planted: a dead decision flag in `sense_amp` (caught by the bias_off row) and an input-pair finger wired to the other half's output in the layout script (caught by LVS). The column model, the control logic and its flow, the checkerboard driven by that logic, the two remaining faults and the datasheet are not built yet. Each of them, and every limit not yet met, is a row of `signoff/pending`, which `make test` prints. The bias is a resistor into a diode and is not self-biased, and the column has no feedback amplifier, so no start-up or stability row applies.
 
 ## Folders
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics and symbols |
+| `layout/` | the Magic script of the sense core |
 | `netlist/` | the column in SPICE |
 | `benches/` | ngspice decks |
 | `assaysense/` | measurement code |
-| `scripts/` | netlisting and the generators of the column and its decks |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests and their cases |
-| `doc/` | design review and design failures |
+| `scripts/` | netlisting, the generators of the column and its decks, and the layout plot |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing runs, kept out of CI |
+| `tests/` | pytest tests, their cases, and the planted faults in `tests/faults/` |
+| `doc/` | design review, design failures, crossing results and the layout plot |
