@@ -126,7 +126,7 @@ The first landed column was run on the schematic with mismatch at every corner a
      - In the old output latch a path from SO to VSS ran through M5 (gate DOUT) and M4 (gate QB). At ss_cold, offset bench, 40 samples with seed 99, two samples decided a 1, DOUT rose, that path pulled SO down to 0.30 V against its 0.84 um PMOS, QB never fell, and DOUT fell to 0.57 V when SOB reset. The same stuck state followed a slow decision at tt (1 of 200, seed 777), ff_hot and fs_cold (1 of 40, seed 99).
      - Serious
      - The output latch takes SO and SOB on gates only, and sets or resets both DOUT and its complement, with a keeper that holds DOUT through the reset.
-     - row sense_mismatch (40 samples at each corner); the offset bench lets SAE fall after each decision and fails a sample whose DOUT loses the bit or whose output stage does not follow the latch. On the old latch the new offset bench failed 9 of 40 samples at ss_cold with seed 99.
+     - row sense_mismatch (40 samples at each corner); the offset bench lets SAE fall after each decision and fails a sample whose DOUT loses the bit or whose output stage does not follow the latch. On the old latch the new offset bench failed 9 of 40 samples at ss_cold with seed 99 (`signoff sim signoff/assaysense.toml offset --corner ss_cold --samples 40 --seed 99`, schematic).
    * - D2
      - Offset sigma was judged at tt alone. With 40 samples and seed 99 it was 3.70 mV at ss_cold, 4.31 at ff_hot, 3.78 at fs_cold and 4.50 at sf_hot.
      - Serious
@@ -151,7 +151,7 @@ The first landed column was run on the schematic with mismatch at every corner a
 Review of the new output latch
 ------------------------------
 
-Before the new output latch was simulated in the column, its first cut was reviewed with the specification, the plan and the block alone, by working cases through it by hand and in small testbenches of the latch alone. The review stopped at the findings below. The first cut drove DOUT alone, through a 2 um PMOS from SOB and a 1.5 um NMOS from an inverter of SO, against a keeper whose feedback devices were 0.42/0.5 um.
+Before the new output latch was simulated in the column, its first cut was reviewed with the specification, the plan and the block alone, by working cases through it by hand and in small ngspice testbenches of the latch alone on its schematic. The review stopped at the findings below. The first cut drove DOUT alone, through a 2 um PMOS from SOB and a 1.5 um NMOS from an inverter of SO, against a keeper whose feedback devices were 0.42/0.5 um.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +165,7 @@ Before the new output latch was simulated in the column, its first cut was revie
    * - L1
      - A read decided late leaves SO or SOB low only briefly, because the latch resets when CLK falls. At ss_cold the first cut needed SOB low for 246 ps (224 to 279 ps over 10 mismatch seeds) to keep a 1. A 238 ps SOB pulse took DOUT past VDD/2 in 130 ps, to 1.04 V, and back to 0 V, and the inv_4 load swung fully. Near the threshold DOUT hung between the rails for several ns, because the 0.5 um keeper devices have little gain at mid-rail at 1.62 V.
      - Serious
-     - SOB also pulls DB down through an inverter and a 1 um NMOS, and SO pulls DB up through a 1 um PMOS, so both nodes are driven, and the keeper is at minimum length. The shortest pulse kept at ss_cold is now 123 ps, 131 ps at most over 20 mismatch samples.
+     - SOB also pulls DB down through an inverter and a 1 um NMOS, and SO pulls DB up through a 1 um PMOS, so both nodes are driven, and the keeper is at minimum length. The shortest pulse kept at ss_cold is now 123 ps, and 131 ps at most over 20 mismatch samples, in the CI run of commit a6802db with the sense core extracted.
      - capture bench; rows latch_capture (at most the 0.20 ns SO-to-DOUT budget, every corner) and latch_capture_mismatch (20 samples at ss_cold and fs_cold)
    * - L2
      - The schematic's notes gave the pull-up 50 ps at ss_cold (131 ps measured) and the keeper a tenth of the drivers (0.42 measured).
@@ -175,5 +175,5 @@ Before the new output latch was simulated in the column, its first cut was revie
    * - L3
      - DOUT falls two stages after SO, through CLR, where the plan asks for one stage on either edge.
      - Minor
-     - Kept. One stage would need SO to carry DOUT's current, which is the cause of D1. The two-stage edge is the faster one (91 ps against 99 ps at ss_cold) and both are inside the 0.20 ns budget.
+     - Kept. One stage would need SO to carry DOUT's current, which is the cause of D1. The two-stage edge is the faster one (91 ps against 99 ps at ss_cold in the capture bench of the same CI run) and both are inside the 0.20 ns budget.
      - capture bench prints both SO-to-DOUT delays; sense bench
