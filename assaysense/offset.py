@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .measure import sample
 from .spice import Session, SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -241,13 +242,14 @@ def levels_at(time, waves, instant):
     if not time[0] <= instant <= time[-1] * (1 + 1e-9):
         raise OffsetError(f"the run ends at {time[-1] * 1e9:.3f} ns, before "
                           f"{instant * 1e9:.3f} ns")
+    instant = min(instant, time[-1])
     levels = {}
     for net, wave in waves.items():
         wave = np.asarray(wave, dtype=float)
         if wave.shape != time.shape:
             raise OffsetError(f"{net.upper()} holds {len(wave)} points against "
                               f"{len(time)} times")
-        levels[net] = float(np.interp(instant, time, wave))
+        levels[net] = float(sample(time, wave, [instant])[0])
     return levels
 
 
