@@ -32,7 +32,7 @@ Leaf cells are xschem schematics in `xschem/`. The sense core (`sense_core`, the
 
 A cell holds 1 when Q is high. Reading a 1 keeps BL and SL high, pulls BLB and SLB down, makes SOB fall and drives DOUT high.
 
-The drawn core is 11.2 um by 62.8 um (704 um2). The lvt pair is a two-row common-centroid array with a dummy at each end of each row, the two loads sit between end dummies, the latch is a mirror image about the pair's axis, and the tail, its switch and the reservoir capacitor sit on that axis. Every port and the inner nets PO and PN are labelled on metal.
+The drawn core is 11.2 um by 62.8 um (704 um2 in the CI run named under Results). The lvt pair is a two-row common-centroid array with a dummy at each end of each row, the two loads sit between end dummies, the latch is a mirror image about the pair's axis, and the tail, its switch and the reservoir capacitor sit on that axis. Every port and the inner nets PO and PN are labelled on metal.
 
 ![sense_core layout](doc/sense_core_layout.png)
 
