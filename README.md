@@ -53,7 +53,7 @@ PRE_B falls only after the word line has fallen. Stop the clock with PRE_B low (
 
 ## Results
 
-The figures below were made by `signoff run` inside `.ci/run` on a clean clone of commit a6802db, unless a table names another run. In every run the sense core is its extracted layout and every other cell its schematic, with the column's estimated wire loads and the kit's models in ngspice. No figure here comes from a model.
+The figures below were made by `signoff run` inside `.ci/run` on a clean clone of commit a6802db, unless a table names another run. A second such run on commit 2abc8c5 gave the same figures. In every run the sense core is its extracted layout and every other cell its schematic, with the column's estimated wire loads and the kit's models in ngspice. No figure here comes from a model.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
