@@ -57,7 +57,8 @@ Rsrc_bl0 src_bl0 bl0 1000
 Rsrc_blb0 src_blb0 blb0 1000
 
 * Controls through inverters from 1 kohm sources that are the pins' complements
-* PRE_B: inv_8, as in the column benches. Cycle 3 raises PRE_B 4.55 ns before
+* PRE_B: inv_8, and SAE: inv_2, where the column benches use inv_4 for both (the
+* sense bench times SAE to DOUT from the SAE pin). Cycle 3 raises PRE_B 4.55 ns before
 * SAE, so that its tail current at the strobe is the settled reference for the
 * first read after power-up in cycle 0.
 Vsrc_pre_b src_pre_b 0 PWL(0 {vdd} 4.95n {vdd} 5.05n 0 9.95n 0 10.05n {vdd}

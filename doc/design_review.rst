@@ -177,3 +177,58 @@ Before the new output latch was simulated in the column, its first cut was revie
      - Minor
      - Kept. One stage would need SO to carry DOUT's current, which is the cause of D1. The two-stage edge is the faster one (91 ps against 99 ps at ss_cold in the capture bench of the same CI run) and both are inside the 0.20 ns budget.
      - capture bench prints both SO-to-DOUT delays; sense bench
+
+Review of the model and logic plan
+----------------------------------
+
+Before the column model and the control logic were written, their plan was reviewed with the specification and the plan alone. The review worked sequences through small Icarus benches, timed small gate netlists in OpenSTA against the kit's Liberty at ff_100C_1v95, tt_025C_1v80 and ss_n40C_1v60, and ran ORFS's buffer removal on a netlist with delay cells. It stopped at five serious findings and three minor ones. The plan timed WL from the falling clock through a delay chain, took SAE from an outside strobe, built the write enables from the rising-edge registers, and meant to check the order of the column's controls with OpenSTA's set_data_check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - set_data_check between two outputs paired each edge with the next cycle's (9.55 ns of slack that can never fail) or, with a hold multicycle of -1, timed the short path of an AND gate whose other input hides it (-0.45 ns that always fails), while the real separations were +0.41 and +0.08 ns.
+     - Serious
+     - Each ordered control is an AND of a phase clock and an enable from a register, so OpenSTA's inferred clock-gating checks time the enables. The separation of two phase clocks is computed by the flow script from each edge's arrival on its own path, at the slow and fast corners with the 5 % derate, and counts in hold_slack_ns.
+     - flow bench (hold_slack_ns); its self-test on a copy with the chain shorted
+   * - M2
+     - ORFS's remove_buffers in global placement removed all four dlygate4sd3_1 instances of a test netlist, and the platform's footprint matching lets the resizer swap them for plain buffers. A keep attribute in the RTL does not reach OpenROAD.
+     - Serious
+     - set_dont_touch on the delay cells before floorplanning, and the flow script counts them in the final netlist.
+     - flow bench (fails on a missing delay cell)
+   * - M3
+     - With WL timed by a chain from the falling clock and SAE by an outside strobe, t_WS moved with the corner. One dlygate4sd3_1 takes the clock to WL in 0.55, 0.78 and 1.47 ns at ff, tt and ss, and sae_in reaches SAE in 0.09, 0.13 and 0.22 ns, so a strobe set for 0.35 ns at tt gives 0.54 ns at ff and SAE with WL at ss.
+     - Serious
+     - WL and SAE are both timed by strobes from outside (wl_in and sae_in) through paths of the same depth. The delay chain only keeps WL at least 100 ps after PRE_B if wl_in comes early.
+     - checkerboard bench prints t_WS at the pins and the least PRE_B-to-WL separation at every corner
+   * - M4
+     - The precharge output came from the clock alone, so it was unknown after reset with the clock unknown, and low (lines floating, bias on) with the clock held low.
+     - Serious
+     - Reset forces the precharge on, so the column rests precharged with every word line, write enable and sense enable off.
+     - reset test with the clock unknown, low and high during reset (row logic_reset)
+   * - M5
+     - The write enables came from the rising-edge registers, so at the clock edge after a write the next cycle's WSEL reached the pins with the old DIN while WE was still on. Only a 0.08 ns race at ff kept the old row's WL off first.
+     - Serious
+     - Every access control comes from a second set of registers loaded on the falling clock. WE and WSEL are gated by a write window that opens after that set has settled and closes after WL has fallen, and DIN changes only while every WL is off.
+     - logic bench on the netlist with its SDF at the slow and fast corners; flow bench (clock-gating checks)
+   * - m1
+     - The offset sigma, referred to the sense lines, was added after the preamp, which divided it by A_eff.
+     - Minor
+     - The model adds a systematic offset at the sense lines, from a bisection of the nominal circuit at the same corner. The datasheet's yield takes the sigma of a named offset run as an input.
+     - model bench prints the offset it takes
+   * - m2
+     - A single least overlap of WL, WE and WSEL cannot describe a write, because a bitline already low flips a cell much faster than a precharged one.
+     - Minor
+     - The model flips a cell once the write driver has pulled the bitline below the cell's trip level and the cell has had its own flip time, both from short runs.
+     - model bench prints both write parameters
+   * - m3
+     - Icarus inside ngspice runs at the global time precision, and a file without a timescale rounds a 0.37 ns delay to zero with only a warning.
+     - Minor
+     - Every Verilog file of the logic, the model and the cosimulation sets a 1 ns / 1 ps timescale, and a timescale warning fails the build.
+     - logic and cosimulation builds
