@@ -209,6 +209,204 @@ def driver_lines(cycles, timing=Timing()):
     return lines
 
 
+# The checkerboard driven by column_ctrl
+
+COSIM_TOP = "tb/checkerboard_cosim.sv"
+COSIM_BUILD = "$ROOT/build/cosim/checkerboard.vvp"
+
+# Supply levels that the logic reads to choose its Liberty corner, and that
+# corner for each range
+SUPPLY_STEPS = (1.7, 1.9)
+LOGIC_CORNERS = ("ss_n40C_1v60", "tt_025C_1v80", "ff_100C_1v95")
+
+
+def logic_corner(vdd):
+    """Liberty corner of the logic's SDF at a supply."""
+    return LOGIC_CORNERS[sum(vdd > step for step in SUPPLY_STEPS)]
+
+
+# d_cosim's output vector, in the order of the Verilog top's
+LOGIC_PINS = (["PRE_B"] + WORD_LINES[::-1] + ["RSEL_B1", "RSEL_B0", "WE", "WSEL1", "WSEL0", "DIN", "SAE"])
+LOGIC_FLAGS = ["q", "unknown"]
+
+# column_ctrl's ports
+LOGIC_INPUTS = ["clk", "rst_n", "cs", "we"] + [f"addr[{bit}]" for bit in range(4, -1, -1)] + [
+    "din", "wl_in", "sae_in", "dout"]
+LOGIC_OUTPUTS = {"PRE_B": "pre", "RSEL_B0": "rsel[0]", "RSEL_B1": "rsel[1]", "WE": "we_b",
+                 "WSEL0": "wsel_b[0]", "WSEL1": "wsel_b[1]", "DIN": "din_b", "SAE": "sae_b",
+                 **{line: f"wl_b[{row}]" for row, line in enumerate(WORD_LINES)}}
+
+
+@dataclass(frozen=True)
+class CosimTiming:
+    """Times in seconds of the sequencer in the cosimulation top, which holds
+    the same values in ns.
+
+    Cycle 0 starts one period after time zero, and reset is held at first.
+    wl_in follows the falling clock by wl_gap, longer than column_ctrl's guard
+    chain at ss, so that WL is timed by wl_in at every corner. sae_in follows
+    wl_in by t_ws less sae_lead, trimmed at tt so that t_ws holds at the pins.
+    A write's wl_in lasts until after the clock rises, so that the logic ends
+    WL. Each hand-off between the column and the logic takes handoff, because
+    with a few ps ngspice accepts steps behind Icarus's time and the shim
+    reports time reversal.
+    """
+    reset_release: float = 2.0e-9
+    command_setup: float = 2.5e-9
+    wl_gap: float = 2.5e-9
+    t_ws: float = 0.35e-9
+    sae_lead: float = 0.016e-9
+    sae_width: float = 1.0e-9
+    read_wl_width: float = 1.5e-9
+    write_wl_hold: float = 0.5e-9
+    edge: float = 100e-12
+    handoff: float = 100e-12
+
+
+def logic_node(port):
+    return port.replace("[", "_").replace("]", "")
+
+
+def cosim_lines(timing=CosimTiming()):
+    """d_cosim, its bridges and the pin drivers."""
+    picoseconds = f"{timing.handoff * 1e12:g}p"
+    edge = f"{timing.edge * 1e12:g}p"
+    lines = [
+        "* Control logic: column_ctrl and the checkerboard sequencer in Icarus. The",
+        "* logic takes the SDF of the kit's Liberty corner nearest the supply, which",
+        "* it reads from two bridges. fs_cold and sf_hot take the ss and ff Liberty,",
+        "* the nearest that the kit has.",
+        f'.model column_ctrl_logic d_cosim simulation="ivlng" sim_args=["{COSIM_BUILD}"]'
+        f" delay={picoseconds}",
+    ]
+    outputs = [f"d_{pin.lower()}" for pin in LOGIC_PINS] + [f"d_{flag}" for flag in LOGIC_FLAGS]
+    steps = [f"d_supply_above_{step:g}".replace(".", "v") for step in SUPPLY_STEPS]
+    lines += format_vector(f"Alogic [d_dout {' '.join(steps)}] [", outputs, "] column_ctrl_logic")
+    for step, node in zip(SUPPLY_STEPS, steps):
+        name = node[2:]
+        lines += [f"A{name} [vdd] [{node}] {name}",
+                  f".model {name} adc_bridge in_low={step:g} in_high={step:g}"
+                  f" rise_delay={picoseconds} fall_delay={picoseconds}"]
+    lines += [
+        "",
+        "* DOUT back into the logic",
+        "Adout [dout] [d_dout] dout_bridge",
+        f".model dout_bridge adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}"
+        f" rise_delay={picoseconds} fall_delay={picoseconds}",
+        "",
+        "* q and a flag that is high while any output of the logic is unknown",
+        "Aflags [d_q d_unknown] [q unknown] flag_bridge",
+        f".model flag_bridge dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}}"
+        f" t_rise={edge} t_fall={edge}",
+        "",
+        f"* Control drivers, each fed through {SOURCE_OHMS} ohm (about an inv_4 output) from a bridge",
+        "* that gives the complement of its pin. An unknown output gives an idle pin.",
+        f".model pin_bridge dac_bridge out_low={{vdd}} out_high=0 out_undef={{vdd}}"
+        f" t_rise={edge} t_fall={edge}",
+    ]
+    lines += format_vector("Apins [", [f"d_{pin.lower()}" for pin in LOGIC_PINS], "] [")
+    lines += format_vector("+ ", [f"src_{pin.lower()}" for pin in LOGIC_PINS], "] pin_bridge")
+    for pin in CONTROLS:
+        node = pin.lower()
+        cell, reason = driver_of(pin)
+        lines.append(f"* {pin}, {cell.split('__')[1]} for {reason}")
+        lines.append(f"Rsrc_{node} src_{node} in_{node} {SOURCE_OHMS}")
+        lines.append(f"Xdrv_{node} in_{node} 0 0 vdrv vdrv {node} {cell}")
+    return lines
+
+
+def format_vector(head, nodes, tail, per_line=10):
+    """Lines of a node list, continued with +."""
+    groups = [" ".join(nodes[first:first + per_line]) for first in range(0, len(nodes), per_line)]
+    lines = [head + groups[0]] + ["+ " + group for group in groups[1:]]
+    lines[-1] += tail
+    return lines
+
+
+def sequence_events(cycles, timing=CosimTiming()):
+    """Initial level and (time, level) changes of column_ctrl's inputs, as the
+    cosimulation top's sequencer drives them, and the end of its last cycle."""
+    requests = {port: [] for port in LOGIC_INPUTS if port != "dout"}
+    initial = {port: 0 for port in requests}
+    initial["clk"] = 1
+    initial["rst_n"] = 0
+    requests["rst_n"].append((timing.reset_release, 1))
+
+    commands = [(1, int(cycle.kind == "write"), 2 * cycle.row + cycle.column, cycle.data)
+                for cycle in cycles] + [(0, 0, 0, 0)]
+    for index, (select, write, address, data) in enumerate(commands):
+        start = (index + 1) * PERIOD
+        for port, level in [("cs", select), ("we", write), ("din", data)] + [
+                (f"addr[{bit}]", (address >> bit) & 1) for bit in range(5)]:
+            requests[port].append((start - timing.command_setup, level))
+
+    # Clock and strobes, from the lead-in cycle on
+    sae_rise = timing.wl_gap + timing.t_ws - timing.sae_lead
+    for index in range(len(commands) + 1):
+        start = index * PERIOD
+        fall = start + PERIOD / 2
+        requests["clk"] += [(fall, 0), (start + PERIOD, 1)]
+        writing = 0 < index <= len(cycles) and cycles[index - 1].kind == "write"
+        if writing:
+            wl_end = start + PERIOD + timing.write_wl_hold
+        else:
+            wl_end = fall + timing.wl_gap + timing.read_wl_width
+        requests["wl_in"] += [(fall + timing.wl_gap, 1), (wl_end, 0)]
+        requests["sae_in"] += [(fall + sae_rise, 1), (fall + sae_rise + timing.sae_width, 0)]
+
+    changes = {}
+    for port, events in requests.items():
+        level, kept = initial[port], []
+        for time, bit in sorted(events):
+            if bit != level:
+                kept.append((time, bit))
+                level = bit
+        changes[port] = kept
+    return initial, changes, (len(commands) + 1) * PERIOD
+
+
+def gates_node(port):
+    """Deck node of a port of column_ctrl at transistor level. Its command
+    inputs share names with column pins, so all but DOUT and q take a prefix."""
+    return port if port in ("dout", "q") else f"logic_{logic_node(port)}"
+
+
+def gates_lines(cycles, netlist, timing=CosimTiming()):
+    """column_ctrl as transistors, its inputs from sources, its outputs into the pin drivers."""
+    initial, changes, _ = sequence_events(cycles, timing)
+    lines = [
+        "* Control logic: column_ctrl as the kit's cells, on the driver supply",
+        f".include {netlist}",
+        "Xlogic " + " ".join(gates_node(port) for port in logic_ports()) + " vdrv 0 column_ctrl",
+        "",
+        "* Sequencer, the same as the cosimulation top's",
+    ]
+    for port, events in changes.items():
+        node = gates_node(port)
+        points = [("0", "{vdd}" if initial[port] else "0")]
+        for time, bit in events:
+            before, after = ("0", "{vdd}") if bit else ("{vdd}", "0")
+            points.append((f"{(time - timing.edge / 2) * 1e9:.4f}n", before))
+            points.append((f"{(time + timing.edge / 2) * 1e9:.4f}n", after))
+        lines += format_pwl(f"Vseq_{logic_node(port)}", node, points)
+    lines += ["", "* Control drivers, each an inverter fed by the logic's output cell"]
+    for pin in CONTROLS:
+        node = pin.lower()
+        cell, reason = driver_of(pin)
+        lines.append(f"* {pin}, {cell.split('__')[1]} for {reason}")
+        lines.append(f"Xdrv_{node} {gates_node(LOGIC_OUTPUTS[pin])} 0 0 vdrv vdrv {node} {cell}")
+    lines += ["", "* Unknown outputs cannot occur at transistor level",
+              "Vunknown unknown 0 0"]
+    return lines
+
+
+def logic_ports():
+    """column_ctrl's ports in the order of the converted subcircuit, less its supplies."""
+    outputs = ["pre"] + [f"wl_b[{row}]" for row in range(ROWS - 1, -1, -1)] + [
+        "rsel[1]", "rsel[0]", "we_b", "wsel_b[1]", "wsel_b[0]", "din_b", "sae_b", "q"]
+    return LOGIC_INPUTS + outputs
+
+
 def initial_conditions(state):
     lines = []
     for (row, column), bit in sorted(state.items()):
@@ -220,12 +418,18 @@ def initial_conditions(state):
 
 @dataclass(frozen=True)
 class Bench:
+    """A whole-column bench. Its first cycle starts at start, and trailing idle
+    cycles follow its last. logic is "sources", or "cosim" for column_ctrl in
+    d_cosim."""
     name: str
     title: str
     cycles: tuple
     state: dict
     vectors: tuple
     max_step: float
+    start: float = 0.0
+    trailing: int = 0
+    logic: str = "sources"
 
     @property
     def output(self):
@@ -233,7 +437,10 @@ class Bench:
 
     @property
     def stop(self):
-        return len(self.cycles) * PERIOD + 1e-9
+        return self.start + (len(self.cycles) + self.trailing) * PERIOD + 1e-9
+
+    def cycle_start(self, index):
+        return self.start + index * PERIOD
 
 
 PIN_VECTORS = ("v(vdd)", "v(pre_b)", "v(dout)")
@@ -256,16 +463,19 @@ BENCHES = {
                     access_state(),
                     PIN_VECTORS + ("v(wl5)", "i(vvdd)") + PREAMP_OUTPUTS + (LOAD_REPLICA,)
                     + BIAS_CURRENTS, 20e-12),
-    "checkerboard": Bench("checkerboard", "assaysense checkerboard bench, whole column",
+    "checkerboard": Bench("checkerboard", "assaysense checkerboard bench, whole column, driven by column_ctrl",
                           tuple(checkerboard_cycles()), checkerboard_state(inverse=True),
-                          PIN_VECTORS + tuple(f"v({line.lower()})" for line in WORD_LINES),
-                          100e-12),
+                          PIN_VECTORS + tuple(f"v({line.lower()})" for line in WORD_LINES)
+                          + ("v(sae)", "v(q)", "v(unknown)"),
+                          100e-12, start=PERIOD, trailing=1, logic="cosim"),
 }
 
 
 def deck(bench, timing=Timing(), column="netlist/column.spice",
-         sense_amp="build/xschem/sense_amp.spice", generator="scripts/gen_benches.py"):
-    """Text of a whole-column deck."""
+         sense_amp="build/xschem/sense_amp.spice", generator="scripts/gen_benches.py",
+         cosim_timing=CosimTiming(), gates=None):
+    """Text of a whole-column deck. gates names a SPICE netlist of column_ctrl
+    that takes the place of d_cosim in a bench driven by the logic."""
     title, cycles, state, vectors = bench.title, bench.cycles, bench.state, bench.vectors
     pins = " ".join(pin.lower() if pin != "VSS" else "0" for pin in PINS)
     lines = [
@@ -286,10 +496,15 @@ def deck(bench, timing=Timing(), column="netlist/column.spice",
         f"Xload dout 0 0 vdrv vdrv dout_load {DOUT_LOAD[0]}",
         f"Cdout dout 0 {DOUT_LOAD[1]}",
         "",
-        f"* Control drivers, each fed through {SOURCE_OHMS} ohm (about an inv_4 output) from a source",
-        "* that is the complement of its pin",
     ]
-    lines += driver_lines(cycles, timing)
+    if bench.logic == "sources":
+        lines += [f"* Control drivers, each fed through {SOURCE_OHMS} ohm (about an inv_4 output) from a source",
+                  "* that is the complement of its pin"]
+        lines += driver_lines(cycles, timing)
+    elif gates:
+        lines += gates_lines(cycles, gates, cosim_timing)
+    else:
+        lines += cosim_lines(cosim_timing)
     if LOAD_REPLICA in vectors:
         lines += [
             "",

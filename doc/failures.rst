@@ -92,3 +92,32 @@ Layout
 
 RPM lost from the GDS
    A GDS that Magic wrote after `drc style drc(full)` had been loaded lacked the RPM layer over the res_high_po loads, so they extracted as generic poly resistors. The script writes the GDS before it loads the full DRC style.
+
+Control logic and model
+-----------------------
+
+These were met while ``column_ctrl`` and ``column_model`` were written, in the logic, flow and model benches and in the review's own small Icarus and OpenSTA benches.
+
+Word line timed by the clock chain
+   With WL a delay chain after the falling clock and SAE from the outside strobe, t_WS moved with the corner (0.54 ns at ff, about 0 at ss, for 0.35 ns at tt), because one delay cell slows 2.7 times from ff to ss and the strobe path barely moves. WL is now timed by the outside strobe wl_in through a gate path matched to SAE's, and the chain only guards the PRE_B-to-WL order.
+
+Delay cells removed by the flow
+   ORFS's buffer removal in global placement deleted every delay cell, and its clock tree builder rewired their inputs, because it follows the clock through the phase gates. The delay cells are set dont_touch before floorplanning, freed only while the tree is built, set again before timing repair, the phase nets are left out of the tree, and the flow bench counts the delay cells in the final netlist.
+
+Word-line strobe against the slow access phase
+   With wl_in 2.2 ns after the falling clock, the routed logic opened its access phase 0.56 ns after the strobe at the slow Liberty corner, so SAE would have come before WL. wl_in now comes 2.7 ns after the falling clock, and the flow times the access phase against it.
+
+Write command changing at the clock edge
+   With WE and WSEL built from the rising-edge registers, the next cycle's WSEL reached the pins with the old DIN while WE was still on, and only a 0.08 ns race at ff kept the old row's WL off first. The access controls now come from a copy of the command held from the falling clock.
+
+Linear preamp in the model
+   A linear preamp gave the model's latch about 3 V of input where the transistors' preamp outputs saturate near 0.6 V at the strobe of a full-split read. The model limits the preamp's output to a level fitted with its gain and time constant.
+
+Model cells that toggled or were never written
+   The first model flipped a cell whenever its 1-side bitline was below the trip level, so a cell that had emptied its 0 side before a write toggled every flip time, and it never wrote a cell whose value was unknown. A cell now flips towards the lower bitline, is lost when both bitlines are below its trip level, and is written from an unknown value when the write driver pulls one line.
+
+Lost and late outputs in the cosimulation
+   In one ss_cold checkerboard run d_cosim dropped one of two changes of column_ctrl's output vector 12 ps apart (a decode glitch of rsel), so neither column was selected and one read failed. The cosimulation top now hands its outputs over only after 100 ps without a change. With wl_in 2.7 ns after the clock falls, that hold-off moved two word-line edges at ss_cold 110 ps late, to a t_WS of 0.23 ns, because another output changed just after them. The CI checkerboard keeps wl_in at 2.5 ns, where t_WS is 0.350 to 0.355 ns at every corner. The output that collides was not identified.
+
+Shared node names in the transistor-level logic run
+   The first checkerboard with the routed column_ctrl at transistor level gave 64 bit errors, because the logic's inputs we and din shared node names with the column's pins WE and DIN. The logic's nodes now carry a prefix, and a test checks for the clash.

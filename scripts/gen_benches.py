@@ -19,6 +19,8 @@ def main():
                         help="column netlist that the decks include")
     parser.add_argument("--sense-amp", default="build/xschem/sense_amp.spice",
                         help="sense amplifier netlist, a level above the drawn core")
+    parser.add_argument("--gates", metavar="NETLIST",
+                        help="SPICE netlist of column_ctrl that takes the place of d_cosim")
     parser.add_argument("benches", nargs="*", default=list(stimulus.BENCHES),
                         help="benches to write (default: all)")
     args = parser.parse_args()
@@ -33,8 +35,10 @@ def main():
             parser.error(f"unknown bench {name}")
         bench = stimulus.BENCHES[name]
         path = out / f"{name}.sp"
-        path.write_text(stimulus.deck(bench, timing, column=args.column, sense_amp=args.sense_amp))
-        print(f"gen_benches: wrote {path} ({len(bench.cycles)} cycles, t_WS {args.t_ws_ns} ns)")
+        path.write_text(stimulus.deck(bench, timing, column=args.column, sense_amp=args.sense_amp,
+                                      gates=args.gates))
+        logic = f", column_ctrl from {args.gates}" if args.gates and bench.logic != "sources" else ""
+        print(f"gen_benches: wrote {path} ({len(bench.cycles)} cycles, t_WS {args.t_ws_ns} ns{logic})")
 
 
 if __name__ == "__main__":

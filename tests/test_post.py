@@ -178,44 +178,149 @@ def test_load_replica_matches_preamp():
         assert (float(width), float(length)) == (stimulus.PREAMP_LOAD["W"], stimulus.PREAMP_LOAD["L"])
 
 
-def checkerboard_signals(bench, delays=None, flip=()):
-    signals = pins(bench, delays)
+def checkerboard_signals(bench, delays=None, flip=(), q_flip=()):
+    """Pins of the source timing moved to the cosimulation's first cycle, DOUT,
+    q registered at the start of the cycle after each read, and the unknown
+    flag high until reset has reached the outputs."""
+    signals = {}
+    for name, signal in pins(bench, delays).items():
+        shifted = Signal(signal.points[0][1])
+        shifted.points += [(time + bench.start, level) for time, level in signal.points[1:]]
+        signals[name] = shifted
     signals["v(vdd)"] = Signal(VDD)
-    signals["v(dout)"] = dout(bench, 0.7, flip=flip, high=1.75, start=0)
+    signals["v(dout)"] = Signal(0.0)
+    signals["v(q)"] = Signal(0.0)
+    for index, bit in stimulus.expected_reads(bench.cycles, bench.state):
+        time = bench.cycle_start(index) + WORD_LINE_RISE + 50 * PS + 0.7 * NS
+        level = (1 - bit if index in flip else bit) * 1.75
+        if abs(signals["v(dout)"].points[-1][1] - level) > 1e-9:
+            signals["v(dout)"].step(time, level)
+        level = (1 - bit if index in q_flip else bit) * VDD
+        if abs(signals["v(q)"].points[-1][1] - level) > 1e-9:
+            signals["v(q)"].step(bench.cycle_start(index + 1) + 0.5 * NS, level)
+    signals["v(unknown)"] = Signal(VDD)
+    signals["v(unknown)"].step(0.5 * NS, 0.0)
     return signals
+
+
+def write_cosim_log(folder, corner="tt_025C_1v80", cpu="130.5"):
+    (folder / "run.log").write_text(
+        "SDF WARNING: column_ctrl.sdf:622: TIMINGCHECK not supported.\n"
+        f"checkerboard_cosim: column_ctrl annotated with /p/build/logic/column_ctrl_{corner}.sdf\n"
+        f"Total analysis time (seconds) = {cpu}\n")
+
+
+def run_checkerboard(tmp_path, monkeypatch, capsys, signals, corner="tt_025C_1v80"):
+    bench = stimulus.BENCHES["checkerboard"]
+    write_case(tmp_path, bench, signals, cpu=None)
+    write_cosim_log(tmp_path, corner)
+    return run_post(tmp_path, monkeypatch, "checkerboard", capsys)
 
 
 def test_checkerboard_clean(tmp_path, monkeypatch, capsys):
     bench = stimulus.BENCHES["checkerboard"]
-    write_case(tmp_path, bench, checkerboard_signals(bench))
-    status, figures, _ = run_post(tmp_path, monkeypatch, "checkerboard", capsys)
+    status, figures, _ = run_checkerboard(tmp_path, monkeypatch, capsys, checkerboard_signals(bench))
     assert status == 0
     assert figures["bit_errors"] == 0
     assert figures["reads"] == 64
     assert figures["dout_margin_mv"] == pytest.approx(850, abs=0.01)
-    assert figures["pre_wl_min_ps"] == pytest.approx(200, abs=0.01)
+    assert figures["t_pre_wl_min_ns"] == pytest.approx(0.2, abs=1e-5)
+    assert figures["t_ws_min_ns"] == pytest.approx(0.35, abs=1e-5)
+    assert figures["t_ws_max_ns"] == pytest.approx(0.35, abs=1e-5)
+    assert figures["cpu_s"] == 130.5
 
 
-def test_checkerboard_counts_errors_and_late_precharge(tmp_path, monkeypatch, capsys):
+def test_checkerboard_counts_dout_and_q_errors(tmp_path, monkeypatch, capsys):
     bench = stimulus.BENCHES["checkerboard"]
     reads = [index for index, _ in stimulus.expected_reads(bench.cycles, bench.state)]
-    signals = checkerboard_signals(bench, delays={"PRE_B": 80 * PS}, flip=(reads[3], reads[40]))
-    write_case(tmp_path, bench, signals)
-    status, figures, _ = run_post(tmp_path, monkeypatch, "checkerboard", capsys)
+    signals = checkerboard_signals(bench, delays={"PRE_B": 80 * PS, "WL9": 130 * PS},
+                                   flip=(reads[3], reads[40]), q_flip=(reads[63],))
+    status, figures, _ = run_checkerboard(tmp_path, monkeypatch, capsys, signals)
     assert status == 0
-    assert figures["bit_errors"] == 2
+    assert figures["dout_errors"] == 2
+    assert figures["q_errors"] == 1
+    assert figures["bit_errors"] == 3
     assert figures["dout_margin_mv"] == pytest.approx(-900, abs=0.01)
-    assert figures["pre_wl_min_ps"] == pytest.approx(170, abs=0.01)
+    assert figures["t_pre_wl_min_ns"] == pytest.approx(0.17, abs=1e-5)
+    assert figures["t_ws_min_ns"] == pytest.approx(0.27, abs=1e-5)
+    assert figures["t_ws_max_ns"] == pytest.approx(0.35, abs=1e-5)
+
+
+def test_word_line_before_precharge_release_is_negative(tmp_path, monkeypatch, capsys):
+    bench = stimulus.BENCHES["checkerboard"]
+    # PRE_B rising 300 ps late comes 50 ps after the word line
+    signals = checkerboard_signals(bench, delays={"PRE_B": 350 * PS})
+    status, figures, _ = run_checkerboard(tmp_path, monkeypatch, capsys, signals)
+    assert status == 0
+    assert figures["t_pre_wl_min_ns"] == pytest.approx(-0.1, abs=1e-5)
 
 
 def test_word_line_late_fall_shrinks_separation(tmp_path, monkeypatch, capsys):
     bench = stimulus.BENCHES["checkerboard"]
     # A write's word line falling 1.1 ns late leaves 100 ps before PRE_B falls
     signals = checkerboard_signals(bench, delays={"WL0": 1150 * PS})
-    write_case(tmp_path, bench, signals)
-    status, figures, _ = run_post(tmp_path, monkeypatch, "checkerboard", capsys)
+    status, figures, _ = run_checkerboard(tmp_path, monkeypatch, capsys, signals)
     assert status == 0
-    assert figures["pre_wl_min_ps"] == pytest.approx(100, abs=0.01)
+    assert figures["t_pre_wl_min_ns"] == pytest.approx(0.1, abs=1e-5)
+
+
+def test_checkerboard_unknown_output_fails(tmp_path, monkeypatch, capsys):
+    bench = stimulus.BENCHES["checkerboard"]
+    signals = checkerboard_signals(bench)
+    signals["v(unknown)"].step(400 * NS, VDD / 2 + 0.1)
+    status, figures, error = run_checkerboard(tmp_path, monkeypatch, capsys, signals)
+    assert status == 1 and not figures
+    assert "unknown at 400.0" in error
+
+
+def test_checkerboard_missing_sense_pulse_fails(tmp_path, monkeypatch, capsys):
+    bench = stimulus.BENCHES["checkerboard"]
+    signals = checkerboard_signals(bench)
+    signals["v(sae)"] = Signal(0.0)
+    status, figures, error = run_checkerboard(tmp_path, monkeypatch, capsys, signals)
+    assert status == 1 and not figures
+    assert "SAE has 0 rise crossings" in error
+
+
+def test_checkerboard_sdf_that_misses_the_netlist_fails(tmp_path, monkeypatch, capsys):
+    bench = stimulus.BENCHES["checkerboard"]
+    write_case(tmp_path, bench, checkerboard_signals(bench), cpu=None)
+    write_cosim_log(tmp_path)
+    with open(tmp_path / "run.log", "a") as log:
+        log.write("SDF WARNING: column_ctrl.sdf:40: Unable to find u_wl in current scope\n")
+    status, figures, error = run_post(tmp_path, monkeypatch, "checkerboard", capsys)
+    assert status == 1 and not figures
+    assert "Unable to find u_wl" in error
+
+
+@pytest.mark.parametrize("corner, message", [
+    ("ss_n40C_1v60", "not the tt_025C_1v80 corner"),
+    (None, "0 annotations"),
+])
+def test_checkerboard_wrong_or_missing_annotation_fails(tmp_path, monkeypatch, capsys, corner, message):
+    bench = stimulus.BENCHES["checkerboard"]
+    write_case(tmp_path, bench, checkerboard_signals(bench), cpu=None)
+    if corner:
+        write_cosim_log(tmp_path, corner)
+    else:
+        (tmp_path / "run.log").write_text("Total analysis time (seconds) = 1\n")
+    status, figures, error = run_post(tmp_path, monkeypatch, "checkerboard", capsys)
+    assert status == 1 and not figures
+    assert message in error
+
+
+def test_transistor_logic_needs_no_annotation(tmp_path, monkeypatch, capsys):
+    bench = stimulus.BENCHES["checkerboard"]
+    write_case(tmp_path, bench, checkerboard_signals(bench), cpu="1500")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["checkerboard", "--gates"]) == 0
+    assert "bit_errors = 0" in capsys.readouterr().out
+
+
+def test_logic_corner_follows_the_supply():
+    assert stimulus.logic_corner(1.62) == "ss_n40C_1v60"
+    assert stimulus.logic_corner(1.8) == "tt_025C_1v80"
+    assert stimulus.logic_corner(1.98) == "ff_100C_1v95"
 
 
 def test_missing_waveform_fails(tmp_path, monkeypatch, capsys):

@@ -140,3 +140,85 @@ def test_committed_decks_match_the_generator(tmp_path):
     for name in stimulus.BENCHES:
         committed = ROOT / "benches" / f"{name}.sp"
         assert committed.read_text() == (tmp_path / f"{name}.sp").read_text(), committed
+
+
+def verilog_parameters():
+    text = (ROOT / stimulus.COSIM_TOP).read_text()
+    return {name: float(value) for name, value in
+            re.findall(r"localparam real (\w+) = (-?[0-9.]+);", text)}
+
+
+def test_cosim_timing_matches_the_verilog_top():
+    found = verilog_parameters()
+    timing = stimulus.CosimTiming()
+    assert found["PERIOD"] * NS == pytest.approx(PERIOD)
+    for field in ("reset_release", "command_setup", "wl_gap", "t_ws", "sae_lead", "sae_width",
+                  "read_wl_width", "write_wl_hold"):
+        assert found[field.upper()] * NS == pytest.approx(getattr(timing, field)), field
+
+
+def test_cosim_vector_matches_the_verilog_top():
+    text = (ROOT / stimulus.COSIM_TOP).read_text()
+    controls, = re.findall(r"assign outputs = \{~\{([^}]*)\}, q,", text)
+    widths = {"wl_b": [f"WL{row}" for row in range(15, -1, -1)], "rsel": ["RSEL_B1", "RSEL_B0"],
+              "wsel_b": ["WSEL1", "WSEL0"], "pre": ["PRE_B"], "we_b": ["WE"], "din_b": ["DIN"],
+              "sae_b": ["SAE"]}
+    pins = [pin for name in controls.replace(" ", "").split(",") for pin in widths[name]]
+    assert pins == stimulus.LOGIC_PINS
+    assert re.search(r"output logic \[(\d+):0\] drive", text)[1] == str(len(pins) + 1)
+
+
+def test_sequence_of_the_logic_inputs():
+    cycles = [Cycle("write", 3, 1, 1), Cycle("read", 3, 1)]
+    timing = stimulus.CosimTiming()
+    initial, changes, end = stimulus.sequence_events(cycles, timing)
+    assert initial["clk"] == 1 and initial["rst_n"] == 0
+    assert changes["rst_n"] == [(timing.reset_release, 1)]
+    assert changes["clk"][:3] == [(5 * NS, 0), (10 * NS, 1), (15 * NS, 0)]
+    # The write to address 7 is set up before the clock edge of cycle 0
+    setup = 10 * NS - timing.command_setup
+    for port in ("cs", "we", "din", "addr[0]", "addr[1]", "addr[2]"):
+        assert changes[port][0] == (pytest.approx(setup), 1), port
+    assert not changes["addr[3]"] and not changes["addr[4]"]
+    assert changes["we"][1] == (pytest.approx(20 * NS - timing.command_setup), 0)
+    # wl_in lasts past the clock edge in the write, for read_wl_width in the read
+    rises = edges(changes, "wl_in", 1)
+    falls = edges(changes, "wl_in", 0)
+    assert rises[1] == pytest.approx(15 * NS + timing.wl_gap)
+    assert falls[1] == pytest.approx(20 * NS + timing.write_wl_hold)
+    assert falls[2] - rises[2] == pytest.approx(timing.read_wl_width)
+    sae = edges(changes, "sae_in", 1)
+    assert sae[2] - rises[2] == pytest.approx(timing.t_ws - timing.sae_lead)
+    assert end == 40 * NS
+
+
+def test_cosim_deck_sets_every_bridge_delay():
+    text = stimulus.deck(stimulus.BENCHES["checkerboard"])
+    assert ".if" not in text
+    models = re.findall(r"^\.model (\w+) (\w+) (.*)$", text, re.MULTILINE)
+    kinds = {kind for _, kind, _ in models}
+    assert kinds == {"d_cosim", "adc_bridge", "dac_bridge"}
+    for name, kind, parameters in models:
+        wanted = {"d_cosim": ["delay"], "adc_bridge": ["rise_delay", "fall_delay"],
+                  "dac_bridge": ["t_rise", "t_fall"]}[kind]
+        for parameter in wanted:
+            assert re.search(rf"\b{parameter}=100p\b", parameters), (name, parameter)
+    assert 'sim_args=["$ROOT/build/cosim/checkerboard.vvp"]' in text
+    logic = re.search(r"^Alogic \[([^]]*)\] \[([^]]*)\]", text.replace("\n+ ", " "), re.MULTILINE)
+    assert logic[1].split() == ["d_dout", "d_supply_above_1v7", "d_supply_above_1v9"]
+    assert len(logic[2].split()) == len(stimulus.LOGIC_PINS) + 2
+
+
+def test_gates_deck_drives_the_pins_from_the_logic():
+    text = stimulus.deck(stimulus.BENCHES["checkerboard"], gates="build/gates/column_ctrl.spice")
+    assert "d_cosim" not in text and ".include build/gates/column_ctrl.spice" in text
+    logic, = re.findall(r"^Xlogic (.*) column_ctrl$", text, re.MULTILINE)
+    assert len(logic.split()) == len(stimulus.logic_ports()) + 2
+    assert "Xdrv_pre_b logic_pre 0 0 vdrv vdrv pre_b sky130_fd_sc_hd__inv_4" in text
+    assert "Xdrv_wl3 logic_wl_b_3 0 0 vdrv vdrv wl3 sky130_fd_sc_hd__inv_2" in text
+    for port in stimulus.LOGIC_INPUTS[:-1]:
+        assert re.search(rf"^Vseq_{stimulus.logic_node(port)} logic_", text, re.MULTILINE), port
+    # The logic's nodes are apart from the column's, but for DOUT and q
+    column_nodes = set(re.search(r"^xcol (.*) column$", text, re.MULTILINE)[1].split())
+    assert column_nodes & set(logic.split()) == {"dout", "0"}
+    assert logic.split()[-3:] == ["q", "vdrv", "0"]

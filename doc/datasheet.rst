@@ -1,0 +1,312 @@
+assaysense read column
+======================
+
+assaysense is one read column of an SRAM macro in SKY130. It holds 32 6T cells in 16 rows and two columns, precharges and equalizes both bitline pairs while PRE_B is low, and connects one pair through a PMOS 2:1 read mux to the sense lines SL and SLB. A resistively loaded nfet_01v8_lvt differential pair amplifies the split about four times ahead of a StrongARM latch, so the latch's own offset reaches the bitlines divided by that gain. An SR latch holds the result on DOUT until the next read. A write driver with an NMOS 2:1 write mux writes the selected cell. The control logic ``column_ctrl`` registers a command on the rising clock, precharges while the clock is high and accesses while it is low.
+
+The column works from 1.62 to 1.98 V and from -40 to 105 C at a 100 MHz cycle. The offset has no trim.
+
+Every figure below names the run that made it and says where it comes from: the schematic (every cell from its xschem schematic), the extracted core (the drawn ``sense_core`` extracted for capacitance, every other cell from its schematic), or the model (``column_model`` in Icarus, with parameters from block runs at the same corner). The column's benches all hold the extracted core unless a row says schematic.
+
+Pins
+----
+
+The column's own pins are below. A macro drives them through sky130_fd_sc_hd inverters, as the benches do, so ``column_ctrl`` drives the complement of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 44 32
+
+   * - Pin
+     - Dir
+     - Function
+     - Bench driver and load
+   * - WL0 to WL15
+     - in
+     - Word line of a row, active high
+     - inv_2 from 1 kohm
+   * - PRE_B
+     - in
+     - Precharge and equalize both pairs and SL, SLB while low. Its rise turns the sense bias on.
+     - inv_4 from 1 kohm
+   * - RSEL_B0, RSEL_B1
+     - in
+     - Read mux select of each column, active low
+     - inv_2 from 1 kohm
+   * - WE
+     - in
+     - Write enable, active high
+     - inv_1 from 1 kohm
+   * - WSEL0, WSEL1
+     - in
+     - Write mux select of each column, active high
+     - inv_2 from 1 kohm
+   * - DIN
+     - in
+     - Write data, high writes 1 (Q high)
+     - inv_1 from 1 kohm
+   * - SAE
+     - in
+     - Sense enable, a pulse of about 1 ns. It turns the preamp tail on and strobes the latch after a replica of the preamp's RC.
+     - inv_4 from 1 kohm
+   * - DOUT
+     - out
+     - Read data, held until the next read
+     - sky130_fd_sc_hd__inv_4 input and 5 fF
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     -
+
+``column_ctrl`` has these ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 76
+
+   * - Port
+     - Dir
+     - Function
+   * - clk
+     - in
+     - 100 MHz. High is the precharge phase and low the access phase.
+   * - rst_n
+     - in
+     - Asynchronous reset, active low. While it is low the column is held in precharge with every word line, write enable and sense enable off.
+   * - cs, we, addr[4:0], din
+     - in
+     - Command, registered on the rising clock. addr[4:1] is the row and addr[0] the column. A cycle with cs low is idle.
+   * - wl_in
+     - in
+     - Word-line timing strobe from outside, once in every access phase
+   * - sae_in
+     - in
+     - Sense timing strobe from outside, once in every access phase. It reaches SAE only in a registered read.
+   * - dout
+     - in
+     - The column's DOUT
+   * - pre, wl_b[15:0], rsel[1:0], we_b, wsel_b[1:0], din_b, sae_b
+     - out
+     - Complements of PRE_B, WL, RSEL_B, WE, WSEL, DIN and SAE, into the inverters
+   * - q
+     - out
+     - DOUT registered on the rising clock that ends a read. It holds through write and idle cycles.
+
+Timing
+------
+
+One access takes one 10 ns clock cycle. The first half precharges, and the second accesses.
+
+::
+
+   clk     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________________________/‾‾‾‾
+   PRE_B   \_____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___
+   wl_in   ______________________________________/‾‾‾‾‾‾‾‾‾‾‾\_______________
+   WL      _______________________________________/‾‾‾‾‾‾‾‾‾‾‾\______________
+   SAE     ___________________________________________/‾‾‾‾‾‾‾\______________
+   DOUT    ==========old data===============================X====new data====
+   q       ==========previous read's data=========================X==========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Parameter
+     - Value
+     - Where it is set
+   * - Cycle
+     - 10 ns
+     - clk
+   * - PRE_B rise to WL rise, at the pins
+     - at least 100 ps at every corner
+     - ``column_ctrl`` guard chain, timed by the flow
+   * - t_WS, WL to SAE at the pins
+     - 0.35 ns
+     - sae_in less wl_in, through gate paths matched within 30 ps
+   * - SAE width
+     - 1.0 ns
+     - sae_in
+   * - WL width, read
+     - 1.5 ns
+     - wl_in
+   * - WE and WSEL around WL, write
+     - open before WL rises, close after WL falls
+     - ``column_ctrl`` write window
+   * - DIN
+     - changes only while every WL is off
+     - ``column_ctrl`` held command
+   * - WL to DOUT
+     - 0.74 ns at tt, 0.94 ns worst (ss_cold)
+     - see Results
+
+Give wl_in at least 2.7 ns after the clock falls, the time for which the flow times the routed logic at the slow corner, and sae_in 0.35 ns after wl_in, each for a fixed width. The logic testbench uses 2.7 ns. The CI checkerboard runs the synthesized netlist, which has no clock tree, with wl_in 2.5 ns after the clock falls (see Control logic). t_WS sets the bitline split at SAE, the cell's read current over the read mux's and lines' capacitance. The weakest cell in the runs, 55 uA at mean less 3 sigma at ss, 1.62 V, 105 C (bitcell bench in `make crossings` on the sources of commit 5b41480, schematic), into the 105 to 107 fF that the model bench measures on a read (bitline and SL with the preamp on), gives 180 mV at SAE, against the 50 mV that the sense bench and the sense-delay row assume. Stop the clock high (precharge), which keeps the sense bias off. A read that follows the clock's restart is the slowest (see Results).
+
+Results
+-------
+
+Every row of the specification and every row of the project's own is judged by ``signoff run`` in CI at the five corners below. The table of each row at each corner is in the last CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temp (C)
+     - Passives
+   * - tt
+     - tt
+     - 1.80
+     - 25
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+   * - ff_hot
+     - ff
+     - 1.98
+     - 105
+     - low
+   * - fs_cold
+     - fs (slow NMOS, fast PMOS)
+     - 1.62
+     - -40
+     - typical
+   * - sf_hot
+     - sf (fast NMOS, slow PMOS)
+     - 1.98
+     - 105
+     - typical
+
+.. include:: datasheet_rows.rst
+
+.. figure:: access_corners.png
+
+   WL to DOUT at the five corners, transistors against the model (left), and the model over supply and temperature at the tt and ss processes (right). ``make datasheet-runs`` on the sources of commit 1e3ab8b, extracted core.
+
+.. figure:: read_tt.png
+
+   One read of 1 that follows a read of 0 at tt: SL, SLB and the preamp outputs (top), WL, SAE, the latch strobe and DOUT (bottom). The access run inside the model bench of the same ``make datasheet-runs``, extracted core.
+
+Offset
+------
+
+The sense-path offset is the split at SL, SLB at which the decision flips. A 300-sample run at tt (``make offset300``, signoff's default seed, sources of commit ed000fb, whose sense path this one keeps unchanged) gave a sigma of 3.34 mV and a mean of -1.87 mV, with the core extracted. The mean is the systematic offset of the drawn core and its bench. The budget below takes the kit's mismatch coefficients from its model files and the pair's operating point at tt from the schematic (``make datasheet-runs``).
+
+V_OS = sqrt((V_OV/2 x dR/R)^2 + (V_OV/2 x d(W/L)/(W/L))^2 + dVt^2 + (sigma_latch / A_eff)^2)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Term
+     - Kit numbers and design
+     - Sigma (mV)
+   * - dVt of the lvt pair
+     - 5.456 mV um per device, W/L = 24/0.3 um, so 2.03 mV per device and sqrt(2) for the pair
+     - 2.88
+   * - V_OV/2 x dR/R of the loads
+     - res_high_po 1.41 x 17.8 um: body 2.06 % um over sqrt(area), two-contact head 6.3 % over sqrt(width), 0.46 % per load and 0.66 % for the pair. V_OV = 2 I_D / g_m = 102 mV in moderate inversion (g_m/I_D = 19.7 per V).
+     - 0.33
+   * - V_OV/2 x d(W/L)/(W/L)
+     - the lvt model has no mismatch term for W/L
+     - 0 in simulation
+   * - Latch over A_eff, budget
+     - latch sigma at its 10 mV line, A_eff = 3.99 at the strobe of the first read after idle, which the offset bench starts from
+     - 2.50
+   * - Total, budget
+     -
+     - 3.83
+   * - Latch over A_eff, what the run leaves
+     - sqrt(3.34^2 - 2.88^2 - 0.33^2), so the latch's own sigma is about 6.7 mV
+     - 1.67
+   * - Monte Carlo, 300 samples
+     -
+     - 3.34
+
+The pair's threshold mismatch is most of the offset. The run's sigma is 13 % under the budget, because the latch's sigma is under its 10 mV line. At the other four corners the offset rows hold 40 samples each at at most 6 mV (see the README for the CI run and other seeds).
+
+.. figure:: offset_histogram.png
+
+   Offset of 300 mismatch samples at tt, extracted core, with a Gaussian of the samples and one of the budget's sigma, both about the samples' mean.
+
+The split that reaches the latch is far larger than the offset. The model reads a cell with an offset moved from the mean by k sigma against each value, and the plot gives the largest k that still reads right against t_WS at each corner and at ss, 1.62 V, 105 C. At t_WS = 0.35 ns the least margin is 101 sigma, and even with SAE at WL (t_WS = 0) it is 26 sigma, because the split keeps growing until the strobe. Offset failures are therefore far below one in 10^9 (6 sigma) of reads. These figures come from the model and rest on the offset's Gaussian tail.
+
+.. figure:: offset_margin.png
+
+   Offset margin in sigma against t_WS, from the model (``make datasheet``, parameters from ``make datasheet-runs``).
+
+Common-mode ceiling and gain
+----------------------------
+
+With SL and SLB at VDD the pair stays saturated while the drop across a load, (I/2) R_D, is under the pair's own threshold at its operating point, body effect included. The ``ceiling`` bench reads both from the schematic's operating point with the tail on (``make datasheet-runs``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - (I/2) R_D (mV)
+     - Vt of the pair (mV)
+     - Ratio
+   * - tt
+     - 233
+     - 702
+     - 0.33
+   * - ss_cold
+     - 176
+     - 757
+     - 0.23
+   * - ff_hot
+     - 348
+     - 635
+     - 0.55
+   * - fs_cold
+     - 186
+     - 770
+     - 0.24
+   * - sf_hot
+     - 281
+     - 624
+     - 0.45
+
+The ratio is at most 0.55, at ff_hot, against the design's 0.8. The small-signal gain of the extracted core is 4.26 at tt with a 144 ps time constant into the latch's input (``noise`` bench). The gain at the strobe, A_eff, is 3.5 to 4.2 on the first read after idle and 4.3 to 4.9 on a read that follows a read, over the five corners (sense bench, CI run named in the README).
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, and its devices are silent in transient. The sense path's input noise is therefore an estimate from ``.noise`` on the preamp, biased as it is before the strobe, with the latch's input pair as its load. At tt the extracted core's integrated output noise is 1.28 mV rms, or 0.30 mV rms at the input (``noise`` bench in ``make datasheet-runs``, and at every corner in CI). That is the settled preamp's noise, more than it has built up by the strobe, and a tenth of the offset sigma. The latch's own noise reaches the input divided by A_eff and is not estimated separately.
+
+Read and write margins
+----------------------
+
+The bitcell bench measures, with 50 mismatch samples, the write margin (bitline trip voltage) at fs_cold, the read margin (trip point of the 1 side less the read bump on the 0 side) at sf_hot and ss_cold, and the read current at ss_cold, each as the mean less 3 sigma. The figures are in the README's results of the last CI run. The model's write takes the write driver's current into a precharged bitline and the cell's trip level and flip time, from the model bench. At tt they are 290 uA, 0.61 V and 54 ps (model bench in ``make datasheet-runs``, schematic cells).
+
+Energy
+------
+
+Read energy is the charge drawn from the column's own VDD over one whole read cycle that follows a read, precharge included, the worse of reading 0 and 1. The energy bench gives the total and the share of the preamp and its bias, taken from the drop across the preamp's loads and the bias string's current. The rest is the bitline and SL restore, the strobe, the latch, the output latch with its load, and leakage. The figures are in the README's results of the last CI run.
+
+Crossings
+---------
+
+Each block's shortest bench also ran at four crossings of the specification's ranges that no corner holds, with every row met and no sample failed. The results are in the crossings document.
+
+Control logic
+-------------
+
+``column_ctrl`` is 89 cells after synthesis on sky130_fd_sc_hd and 104 after the stock ORFS flow, on an 80 x 80 um die. The order of the column's controls comes from two delay cells (clkdlybuf4s50_1 and dlygate4sd1_1) that the flow keeps untouched. The access phase opens one tap after the clock falls, the write window opens two taps after it falls and closes one tap after it rises, and the precharge starts two taps after the clock rises. WL and SAE are each one gate from the access phase, the outside strobe and a command held from the falling clock, so neither can change while its gate is open. The flow times every register path and each output order at the slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners with a 5 % derate. Its figures are in the README's results of the last CI run.
+
+In CI the checkerboard rows run with ``column_ctrl`` in the loop: its synthesized netlist runs in Icarus inside ngspice (d_cosim), with the SDF of the kit's Liberty corner nearest the run's supply, and drives the column's inverters through bridges with 100 ps edges. fs_cold and sf_hot take the ss and ff Liberty, the nearest that the kit has. The logic hands its outputs to ngspice only after 100 ps without a change, because d_cosim dropped one of two output changes 12 ps apart in one run. Pulses shorter than 100 ps therefore do not reach the column in this run, and an edge can come up to 100 ps late when another output changes just after it. With wl_in 2.7 ns after the clock falls that moved two word-line edges at ss_cold by 110 ps, so the CI run keeps wl_in at 2.5 ns, where t_WS at the pins is 0.350 to 0.355 ns at every corner. ``make checkerboard-gates`` runs the same sequence with the routed netlist as the kit's cells at transistor level, where every edge is the circuit's own.
+
+Layout
+------
+
+.. figure:: sense_core_layout.png
+
+   The drawn sense core, 11.2 x 62.8 um: the lvt pair as a two-row common-centroid array with dummies, the loads between end dummies, the latch mirrored about the pair's axis, and the tail and its switch on the axis.
+
+Generating the figures
+----------------------
+
+``make offset300`` runs the 300-sample offset, ``make datasheet-runs`` the operating point, noise, model and sweep runs into ``build/datasheet/``, and ``make datasheet`` prints the budget and ceiling figures and writes the plots into ``doc/``.

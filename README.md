@@ -29,6 +29,8 @@ Leaf cells are xschem schematics in `xschem/`. The sense core (`sense_core`, the
 | `strongarm` (in `sense_core`) | INP INN CLK OUTP OUTN VDD VSS | StrongARM latch, outputs reset high while CLK is low |
 | `sr_latch` | SO SOB DOUT VDD VSS | DOUT set one stage after SOB falls and reset two stages after SO falls, with both DOUT and its complement driven, held by a keeper while SO and SOB are high. SO and SOB reach only gates. |
 | `column` | WL0..WL15 PRE_B RSEL_B0 RSEL_B1 WE WSEL0 WSEL1 DIN SAE DOUT VDD VSS | the 16 x 2 array, the four periphery cells and the wire loads |
+| `column_ctrl` (`rtl/`, SystemVerilog) | clk rst_n cs we addr[4:0] din wl_in sae_in dout, pre wl_b[15:0] rsel[1:0] we_b wsel_b[1:0] din_b sae_b q | the control logic, which drives the complement of each column pin into the inverters |
+| `column_model` (`model/`, SystemVerilog) | as `column` | real-number model of the column, with its parameters from block runs at the corner |
 
 A cell holds 1 when Q is high. Reading a 1 keeps BL and SL high, pulls BLB and SLB down, makes SOB fall and drives DOUT high.
 
@@ -38,18 +40,18 @@ The drawn core is 11.2 um by 62.8 um (704 um2 in the CI run named under Results)
 
 ## Operation
 
-One access takes 10 ns (100 MHz). The pin levels below are the column's own, which the benches reach through sky130_fd_sc_hd inverters.
+One access takes one 10 ns cycle of `column_ctrl`'s clock (100 MHz). The pin levels below are the column's own, which the benches reach through sky130_fd_sc_hd inverters. `column_ctrl` registers cs, we, addr and din on the rising clock, precharges while the clock is high and accesses while it is low. It drives the inverters' inputs, so each of its outputs is the complement of a column pin.
 
-| Step | Time in the cycle (ns) | Pins |
+| Step | Time after the clock falls (ns) | Pins |
 |---|---|---|
-| Precharge | 0 to 5.0 | PRE_B low, RSEL_B of the column to be read low |
-| Release | 5.0 | PRE_B rises and the sense bias turns on |
-| Word line | 5.2 | the selected WL rises at least 100 ps after PRE_B |
-| Sense (read) | WL + t_WS, t_WS = 0.35 ns | SAE rises for 1.0 ns, and the bias and tail turn off once the latch has decided |
-| Word line off (read) | WL + 1.5 | WL falls |
-| Write | 5.2 to 8.8 | WE and WSEL of the selected column rise with WL and fall 0.3 ns after it, DIN is set at the cycle start, and no SAE pulse is sent |
+| Precharge | clock high, 5 ns | PRE_B low, RSEL_B of the column to be read low |
+| Release | 0 | PRE_B rises and the sense bias turns on |
+| Word line | set by wl_in, at least 2.7 for the routed logic at the slow corner (2.5 in the CI checkerboard, whose synthesized netlist has no clock tree) | the selected WL rises, at least 100 ps after PRE_B at every corner |
+| Sense (read) | WL + t_WS, t_WS = 0.35 ns, set by sae_in | SAE rises for 1.0 ns, and the bias and tail turn off once the latch has decided |
+| Word line off (read) | WL + 1.5 | WL falls with wl_in |
+| Write | from the write window's opening to the clock's rise | WE and WSEL of the selected column rise before WL and fall after it, DIN changes only while every WL is off, and no SAE pulse reaches the column |
 
-PRE_B falls only after the word line has fallen. Stop the clock with PRE_B low (precharge), which keeps the sense bias off.
+PRE_B falls only after the word line has fallen. A reset holds the column in precharge with every word line, write enable and sense enable off. Stop the clock high (precharge), which keeps the sense bias off. The access, energy, sense and offset benches drive the column pins from sources with the same order (WL 0.2 ns after PRE_B); the checkerboard bench runs `column_ctrl` itself. The datasheet, `doc/datasheet.rst`, gives the pins, their timing and every result for a macro designer.
 
 ## Results
 
@@ -115,7 +117,7 @@ A 50-sample estimate of sigma scatters by about 10 %, so the stretch limit of 4 
 
 ## Using it
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, Netgen, KLayout, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`, which this project needs as a tool. `signoff` holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and Icarus's d_cosim bridge (ivlng), xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenSTA, the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`, which this project needs as a tool. `signoff` holds every figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -124,6 +126,12 @@ You need the SKY130 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, Netgen, KL
 | `make layout` | draws the sense core into `build/layout/sense_core.gds` with Magic, which fails on any DRC error in Magic's full rules |
 | `make layout-png` | plots the layout into `doc/sense_core_layout.png` |
 | `make crossings` | runs each block's shortest bench at the four crossings, outside CI, into `build/crossings/` |
+| `make logic` | synthesises `column_ctrl` with Yosys into `build/logic/` and writes its SDF at three Liberty corners with OpenSTA (part of the build) |
+| `make cosim` | compiles the checkerboard's Icarus top around that netlist for d_cosim (part of the build) |
+| `make flow` | takes `column_ctrl` through the stock ORFS flow on sky130hd into `build/flow/` and times it |
+| `make checkerboard-gates` | runs the checkerboard at tt with the flow's routed `column_ctrl` as the kit's cells at transistor level, outside CI (about 18 minutes) |
+| `make offset300` | runs the offset bench over 300 mismatch samples at tt, outside CI |
+| `make datasheet-runs`, `make datasheet` | make the datasheet's records (operating point, noise, the model at the corners and over supply and temperature) and write its figures and plots |
 
 While you work on one bench, run it at one corner with `signoff sim signoff/assaysense.toml BENCH --corner tt`.
 
@@ -136,14 +144,18 @@ While you work on one bench, run it at one corner with `signoff sim signoff/assa
 | `capture` | deck | the shortest SOB and SO low pulse, at the pins, that the output latch keeps, by bisection inside one ngspice run, with SO and SOB driven through inv_2 and DOUT loaded as in the column |
 | `access` | deck, whole column | WL to DOUT, the worse of reading 0 and reading 1, each read following a read of the opposite value |
 | `energy` | deck, whole column | charge from the column's own VDD over one whole read cycle that follows a read, with the preamp's share taken from the drop across its loads and a replica load on its own supply |
-| `checkerboard` | deck, whole column | checkerboard and its inverse written and read on all 32 cells at 100 MHz, bit errors, the least DOUT margin and the least PRE_B-to-WL separation |
+| `checkerboard` | deck, whole column and `column_ctrl` | checkerboard and its inverse written and read on all 32 cells at 100 MHz, with `column_ctrl`'s netlist and the SDF of the nearest Liberty corner in Icarus inside ngspice (d_cosim) driving the inverters; bit errors of DOUT and q, the least DOUT margin, t_WS and the least PRE_B-to-WL separation at the pins |
 | `bitcell` | deck | write margin, read margin and read current of one cell with mismatch |
+| `noise` | deck | the preamp's gain, time constant and integrated noise from `.noise`, an estimate for the clocked path |
+| `model` | command, `python3 -m assaysense.model` | short block runs at the corner give the model's parameters (cell read current, line capacitances, preamp gain, time constant and limit, SAE-to-strobe delay, latch delay and regeneration time constant, systematic offset, output delays, write current, trip level and flip time); the whole-column access deck gives the transistors' WL to DOUT, the model replays that run's pin edges in Icarus, and the bench prints both and `access_error_pct` |
+| `logic` | command, `python3 -m assaysense.logic`, no corners | the self-checking testbench of `column_ctrl` around the model (checkerboard, inverse and random data on all 32 cells, sae_in in every cycle, writes and idle cycles), on the RTL and on the netlist with SDF at the slow and fast Liberty corners, and the reset test; `failures`, `unknown_outputs` |
+| `flow` | command, `python3 -m assaysense.flow`, no corners | the ORFS flow; worst setup slack, worst hold slack including every output-order margin, route violations, and the delay cells kept |
 
 Python with numpy and scipy reads the waveforms that the decks write and prints the figures (`assaysense/`). Its tests are in `tests/`.
 
 ## Status
 
-The column is built as transistors and works at all five corners and the four crossings, with mismatch where it can fail, and with the sense core drawn and extracted. Two faults are planted: a dead decision flag in `sense_amp` (caught by the bias_off row) and an input-pair finger wired to the other half's output in the layout script (caught by LVS). The column model, the control logic and its flow, the checkerboard driven by that logic, the two remaining faults and the datasheet are not built yet. Each of them, and every limit not yet met, is a row of `signoff/pending`, which `make test` prints. The bias is a resistor into a diode and is not self-biased, and the column has no feedback amplifier, so no start-up or stability row applies.
+The column is built as transistors and works at all five corners and the four crossings, with mismatch where it can fail, and with the sense core drawn and extracted. The column model, the control logic with its testbench, reset test and flow, the checkerboard driven by that logic, and the datasheet are built. Four faults are planted as patches that `signoff run` applies to a copy: a dead decision flag in `sense_amp` (caught by the bias_off row), an input-pair finger wired to the other half's output in the layout script (caught by LVS), the strobe replica resistors drawn at twice their length (the model's SAE-to-strobe delay moves, and sense_delay catches it), and a held read enable that passes sae_in in a write (caught by the logic bench). What is still open is a row of `signoff/pending`, which `make test` prints. The bias is a resistor into a diode and is not self-biased, and the column has no feedback amplifier, so no start-up or stability row applies.
 
 ## Folders
 
@@ -154,8 +166,13 @@ The column is built as transistors and works at all five corners and the four cr
 | `netlist/` | the column in SPICE |
 | `benches/` | ngspice decks |
 | `assaysense/` | measurement code |
-| `scripts/` | netlisting, the generators of the column and its decks, and the layout plot |
+| `scripts/` | netlisting, the generators of the column and its decks, the routed-netlist converter, the datasheet figures and the layout plot |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, kept out of CI |
 | `tests/` | pytest tests, their cases, and the planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, crossing results and the layout plot |
+| `rtl/` | `column_ctrl` |
+| `model/` | `column_model` and its replay testbench |
+| `tb/` | the testbench and reset test of `column_ctrl`, and the checkerboard's cosimulation top |
+| `flow/` | the ORFS configuration, constraints and timing scripts of `column_ctrl` |
+| `datasheet/` | the configuration of the datasheet's records, kept out of CI |
+| `doc/` | datasheet, design review, design failures, crossing results and plots |
