@@ -143,7 +143,7 @@ Give wl_in at least 2.7 ns after the clock falls, the time for which the flow ti
 Results
 -------
 
-Every row of the specification and every row of the project's own is judged by ``signoff run`` in CI at the five corners below. The table of each row at each corner is in the last CI run named in the README.
+Every row of the specification and every row of the project's own is judged by ``signoff run`` in CI at the five corners below. The table after them gives each row's worst value at each corner, from the CI run on commit 34f04b0 (a clean clone, SIGNOFF PASS). Rows with mismatch give the statistic of their samples, and the bitcell rows the mean less 3 sigma. Rows at one corner are the specification's typical rows, the mismatch rows at their tightest corners, and the logic and flow rows, which no transistor corner bears on.
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +183,7 @@ Every row of the specification and every row of the project's own is judged by `
 
 .. figure:: access_corners.png
 
-   WL to DOUT at the five corners, transistors against the model (left), and the model over supply and temperature at the tt and ss processes (right). ``make datasheet-runs`` on the sources of commit 1e3ab8b, extracted core.
+   WL to DOUT at the five corners, transistors against the model (left), and the model over supply and temperature at the tt and ss processes (right). ``make datasheet-runs`` on the sources of commit 1e3ab8b, extracted core. The model is within 1.2 % of the transistors at every corner and sweep point.
 
 .. figure:: read_tt.png
 
@@ -225,7 +225,7 @@ V_OS = sqrt((V_OV/2 x dR/R)^2 + (V_OV/2 x d(W/L)/(W/L))^2 + dVt^2 + (sigma_latch
      -
      - 3.34
 
-The pair's threshold mismatch is most of the offset. The run's sigma is 13 % under the budget, because the latch's sigma is under its 10 mV line. At the other four corners the offset rows hold 40 samples each at at most 6 mV (see the README for the CI run and other seeds).
+The pair's threshold mismatch is most of the offset. The run's sigma is 13 % under the budget, because the latch's sigma is under its 10 mV line. At the other four corners the CI run on commit 34f04b0 gave 3.01 to 3.63 mV over 40 samples each (worst sf_hot). With seed 4242 the sigma was 4.12 mV at tt and 4.16 to 4.87 mV at the other corners, and 200 samples with seed 777 gave 3.48 mV at tt (runs named in the README).
 
 .. figure:: offset_histogram.png
 
@@ -270,22 +270,36 @@ With SL and SLB at VDD the pair stays saturated while the drop across a load, (I
      - 624
      - 0.45
 
-The ratio is at most 0.55, at ff_hot, against the design's 0.8. The small-signal gain of the extracted core is 4.26 at tt with a 144 ps time constant into the latch's input (``noise`` bench). The gain at the strobe, A_eff, is 3.5 to 4.2 on the first read after idle and 4.3 to 4.9 on a read that follows a read, over the five corners (sense bench, CI run named in the README).
+The ratio is at most 0.55, at ff_hot, against the design's 0.8. The small-signal gain of the extracted core is 4.26 at tt with a 144 ps time constant into the latch's input (``noise`` bench). The gain at the strobe, A_eff, is 3.5 to 4.2 on the first read after idle and 4.3 to 4.9 on a read that follows a read, over the five corners (sense bench, CI run on commit 34f04b0).
 
 Noise
 -----
 
-ngspice has no periodic noise analysis, and its devices are silent in transient. The sense path's input noise is therefore an estimate from ``.noise`` on the preamp, biased as it is before the strobe, with the latch's input pair as its load. At tt the extracted core's integrated output noise is 1.28 mV rms, or 0.30 mV rms at the input (``noise`` bench in ``make datasheet-runs``, and at every corner in CI). That is the settled preamp's noise, more than it has built up by the strobe, and a tenth of the offset sigma. The latch's own noise reaches the input divided by A_eff and is not estimated separately.
+ngspice has no periodic noise analysis, and its devices are silent in transient. The sense path's input noise is therefore an estimate from ``.noise`` on the preamp, biased as it is before the strobe, with the latch's input pair as its load. At tt the extracted core's integrated output noise is 1.28 mV rms, or 0.30 mV rms at the input (``noise`` bench in ``make datasheet-runs``, which CI does not run because no row uses it). That is the settled preamp's noise, more than it has built up by the strobe, and a tenth of the offset sigma. The latch's own noise reaches the input divided by A_eff and is not estimated separately.
 
 Read and write margins
 ----------------------
 
-The bitcell bench measures, with 50 mismatch samples, the write margin (bitline trip voltage) at fs_cold, the read margin (trip point of the 1 side less the read bump on the 0 side) at sf_hot and ss_cold, and the read current at ss_cold, each as the mean less 3 sigma. The figures are in the README's results of the last CI run. The model's write takes the write driver's current into a precharged bitline and the cell's trip level and flip time, from the model bench. At tt they are 290 uA, 0.61 V and 54 ps (model bench in ``make datasheet-runs``, schematic cells).
+The bitcell bench measures, with 50 mismatch samples, the write margin (bitline trip voltage) at fs_cold, the read margin (trip point of the 1 side less the read bump on the 0 side) at sf_hot and ss_cold, and the read current at ss_cold, each as the mean less 3 sigma. In the CI run on commit 34f04b0 they are 187 mV, 545 mV and 68.4 uA, each over 50 samples at its corner, on the schematic. The model's write takes the write driver's current into a precharged bitline and the cell's trip level and flip time, from the model bench. At tt they are 290 uA, 0.61 V and 54 ps (model bench in ``make datasheet-runs``, schematic cells).
 
 Energy
 ------
 
-Read energy is the charge drawn from the column's own VDD over one whole read cycle that follows a read, precharge included, the worse of reading 0 and 1. The energy bench gives the total and the share of the preamp and its bias, taken from the drop across the preamp's loads and the bias string's current. The rest is the bitline and SL restore, the strobe, the latch, the output latch with its load, and leakage. The figures are in the README's results of the last CI run.
+Read energy is the charge drawn from the column's own VDD over one whole read cycle that follows a read, precharge included, the worse of reading 0 and 1. The energy bench gives the total and the share of the preamp and its bias, taken from the drop across the preamp's loads and the bias string's current. The rest is the bitline and SL restore, the strobe, the latch, the output latch with its load, and leakage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part, tt, worse of reading 0 and 1
+     - Energy (pJ)
+   * - Preamp and its bias
+     - 0.228
+   * - Bitline and SL restore, strobe, latch, output latch and DOUT load, leakage
+     - 0.695
+   * - Total (limit 1.0)
+     - 0.923
+
+These are from the CI run on commit 34f04b0, with the core extracted. On the core's schematic the read takes 0.821 pJ, so the extracted wiring of the core costs about 0.10 pJ.
 
 Crossings
 ---------
@@ -295,9 +309,9 @@ Each block's shortest bench also ran at four crossings of the specification's ra
 Control logic
 -------------
 
-``column_ctrl`` is 89 cells after synthesis on sky130_fd_sc_hd and 104 after the stock ORFS flow, on an 80 x 80 um die. The order of the column's controls comes from two delay cells (clkdlybuf4s50_1 and dlygate4sd1_1) that the flow keeps untouched. The access phase opens one tap after the clock falls, the write window opens two taps after it falls and closes one tap after it rises, and the precharge starts two taps after the clock rises. WL and SAE are each one gate from the access phase, the outside strobe and a command held from the falling clock, so neither can change while its gate is open. The flow times every register path and each output order at the slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners with a 5 % derate. Its figures are in the README's results of the last CI run.
+``column_ctrl`` is 89 cells after synthesis on sky130_fd_sc_hd and 104 after the stock ORFS flow, on an 80 x 80 um die. The order of the column's controls comes from two delay cells (clkdlybuf4s50_1 and dlygate4sd1_1) that the flow keeps untouched. The access phase opens one tap after the clock falls, the write window opens two taps after it falls and closes one tap after it rises, and the precharge starts two taps after the clock rises. WL and SAE are each one gate from the access phase, the outside strobe and a command held from the falling clock, so neither can change while its gate is open. The flow times every register path and each output order at the slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners with a 5 % derate. In the CI run on commit 34f04b0 its worst setup slack was 0.526 ns (slow), its worst hold slack 0.071 ns (the write window closing before the precharge starts, at fast), with register hold at least 0.334 ns, and the routed design had no violation. The testbench around the model had no failure on the RTL or on the netlist with SDF at the slow and fast corners, and the reset test no unknown output.
 
-In CI the checkerboard rows run with ``column_ctrl`` in the loop: its synthesized netlist runs in Icarus inside ngspice (d_cosim), with the SDF of the kit's Liberty corner nearest the run's supply, and drives the column's inverters through bridges with 100 ps edges. fs_cold and sf_hot take the ss and ff Liberty, the nearest that the kit has. The logic hands its outputs to ngspice only after 100 ps without a change, because d_cosim dropped one of two output changes 12 ps apart in one run. Pulses shorter than 100 ps therefore do not reach the column in this run, and an edge can come up to 100 ps late when another output changes just after it. With wl_in 2.7 ns after the clock falls that moved two word-line edges at ss_cold by 110 ps, so the CI run keeps wl_in at 2.5 ns, where t_WS at the pins is 0.350 to 0.355 ns at every corner. ``make checkerboard-gates`` runs the same sequence with the routed netlist as the kit's cells at transistor level, where every edge is the circuit's own.
+In CI the checkerboard rows run with ``column_ctrl`` in the loop: its synthesized netlist runs in Icarus inside ngspice (d_cosim), with the SDF of the kit's Liberty corner nearest the run's supply, and drives the column's inverters through bridges with 100 ps edges. fs_cold and sf_hot take the ss and ff Liberty, the nearest that the kit has. The logic hands its outputs to ngspice only after 100 ps without a change, because d_cosim dropped one of two output changes 12 ps apart in one run. Pulses shorter than 100 ps therefore do not reach the column in this run, and an edge can come up to 100 ps late when another output changes just after it. With wl_in 2.7 ns after the clock falls that moved two word-line edges at ss_cold by 110 ps, so the CI run keeps wl_in at 2.5 ns, where t_WS at the pins is 0.350 to 0.355 ns at every corner. ``make checkerboard-gates`` runs the same sequence with the routed netlist as the kit's cells at transistor level, where every edge is the circuit's own. At tt, on the sources of commit 34f04b0, it gave 0 bit errors of DOUT and q, with t_WS 0.340 to 0.344 ns and PRE_B to WL at least 0.651 ns at the pins, in 1049 s of CPU.
 
 Layout
 ------

@@ -65,3 +65,27 @@ def test_missing_log_fails(tmp_path):
 def test_offset_samples_need_a_run(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no offset samples"):
         datasheet.offset_samples(tmp_path)
+
+
+def test_rows_table_takes_worst_per_corner(tmp_path, monkeypatch):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "delay"\nfigure = "sense.t_ns"\nmax = 0.8\nunit = "ns"\n'
+                      'about = "Delay"\n\n[[spec]]\nname = "margin"\nfigure = "bitcell.m"\n'
+                      'min = 100.0\nunit = "mV"\nabout = "Margin"\n')
+    monkeypatch.setattr(datasheet, "SPEC_FILES", (str(limits),))
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "delay,tt,0.4,ns,schematic\ndelay,ss_cold,0.6,ns,schematic\n"
+                      "delay,ss_cold,0.5,ns,schematic\n"
+                      'margin,"fs_cold, 3sigma of 50 samples",187,mV,schematic\n'
+                      'margin,"fs_cold, 3sigma of 50 samples",400,mV,schematic\n')
+    text = datasheet.rows_table(values, "a test run").replace("(", "").split("\n")
+    assert "     - 0.6" in text and "     - 0.5" not in text
+    assert "     - 187" in text and "     - 400" not in text
+
+
+def test_rows_table_needs_every_row(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\ndelay,tt,0.4,ns,schematic\n")
+    with pytest.raises(datasheet.DatasheetError, match="no value of row"):
+        datasheet.rows_table(values, "a test run")

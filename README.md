@@ -55,7 +55,7 @@ PRE_B falls only after the word line has fallen. A reset holds the column in pre
 
 ## Results
 
-The figures below were made by `signoff run` inside `.ci/run` on a clean clone of commit a6802db, unless a table names another run. A second such run on commit 2abc8c5 gave the same figures. In every run the sense core is its extracted layout and every other cell its schematic, with the column's estimated wire loads and the kit's models in ngspice. No figure here comes from a model.
+The figures below were made by `signoff run` inside `.ci/run` on a clean clone of commit 34f04b0 with an empty HOME, unless a table names another run. It took 16.8 minutes on 8 cores and ended SIGNOFF PASS for both configurations. In every run the sense core is its extracted layout and every other cell its schematic, with the column's estimated wire loads and the kit's models in ngspice. The model row compares `column_model` with those transistors. The logic rows come from `column_ctrl`'s RTL and its synthesized netlist in Icarus, and the flow rows from its routed netlist. The same run on the earlier commits a6802db and 2abc8c5 gave the same figures for every transistor row.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
@@ -66,6 +66,12 @@ The figures below were made by `signoff run` inside `.ci/run` on a clean clone o
 | Word line to data out, whole column | at most 2.0 ns (stretch 1.5 ns) | 0.936 ns | worst of five corners (ss_cold) |
 | Checkerboard and inverse, all 16 rows, 100 MHz | 0 bit errors | 0 | each of the five corners |
 | Read energy per access | at most 1.0 pJ | 0.923 pJ | tt |
+| Model's access time against the transistors | within 10 % | 1.12 % | worst of five corners (ff_hot) |
+| Self-checking testbench of `column_ctrl` around the model | 0 failures | 0 | RTL, and the netlist with SDF at the slow and fast Liberty corners |
+| Outputs unknown after reset | 0 | 0 | same |
+| Worst setup slack of the routed logic | at least 0 ns | 0.526 ns | slow Liberty corner, 5 % derate |
+| Worst hold slack, output order included | at least 0 ns | 0.071 ns | fast Liberty corner (write enable off before precharge on) |
+| Violations after detailed routing | 0 | 0 | |
 | Offset sigma at the other corners | at most 6 mV | 3.63 mV | worst of four corners (sf_hot), 40 samples each |
 | Reads that end with the wrong DOUT | 0 | 0 | each of the five corners |
 | Reads that end with the wrong DOUT, with mismatch | 0 | 0 | 40 samples at each of the five corners |
@@ -76,9 +82,9 @@ The figures below were made by `signoff run` inside `.ci/run` on a clean clone o
 | Bitcell read margin, mean less 3 sigma | at least 100 mV | 545 mV | worse of sf_hot and ss_cold, 50 samples |
 | Bitcell read current, mean less 3 sigma | at least 40 uA | 68.4 uA | ss_cold, 50 samples |
 
-The first seven rows are the specification's and the rest are the project's own. The model, logic and flow rows are not measured yet and stand in `signoff/pending`. `signoff run signoff/sense_core.toml` in the same CI run found zero DRC errors (the kit's KLayout deck and Magic's full rules), matched the layout to the schematic, and caught the planted layout fault. Its sense delays on the extracted core are 0.404, 0.613, 0.307, 0.479 and 0.365 ns at tt, ss_cold, ff_hot, fs_cold and sf_hot, against 0.372, 0.559, 0.284, 0.436 and 0.340 ns with the core's schematic, which carries no wire loads now that the core is drawn (`signoff sim signoff/sense_core.toml sense --schematic` at the five corners on commit a6802db). The extraction adds 83 fF of wiring, 14.7 fF of it on PO and 14.6 fF on PN.
+The first thirteen rows are the specification's and the rest are the project's own. Four planted faults were caught: the dead decision flag (bias_off), the strobe resistors at twice their length (sense_delay), the read enable passed in a write (logic_bench) and the layout fault (LVS). `signoff run signoff/sense_core.toml` in the same CI run found zero DRC errors (the kit's KLayout deck and Magic's full rules), matched the layout to the schematic, and caught the planted layout fault. Its sense delays on the extracted core are 0.404, 0.613, 0.307, 0.479 and 0.365 ns at tt, ss_cold, ff_hot, fs_cold and sf_hot, against 0.372, 0.559, 0.284, 0.436 and 0.340 ns with the core's schematic, which carries no wire loads now that the core is drawn (`signoff sim signoff/sense_core.toml sense --schematic` at the five corners on commit a6802db). The extraction adds 83 fF of wiring, 14.7 fF of it on PO and 14.6 fF on PN.
 
-The sense, access, checkerboard and capture benches of the same run also print the figures below, per corner.
+The sense, access, checkerboard, capture and model benches of the same run also print the figures below, per corner.
 
 | Figure | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|
@@ -92,10 +98,14 @@ The sense, access, checkerboard and capture benches of the same run also print t
 | DOUT above VDD / below VSS as SO and SOB switch (mV) | 48 / 38 | 36 / 29 | 53 / 45 | 42 / 30 | 52 / 44 |
 | Shortest SOB / SO pulse that DOUT keeps (ps) | 51 / 54 | 123 / 114 | 22 / 20 | 97 / 88 | 29 / 37 |
 | Word line to data out (ns) | 0.743 | 0.936 | 0.651 | 0.809 | 0.707 |
-| Least DOUT margin at the read sample (mV) | 900 | 810 | 989 | 810 | 990 |
-| Least PRE_B to WL separation at the pins (ps) | 184 | 176 | 186 | 181 | 184 |
+| Word line to data out, model (ns) | 0.735 | 0.932 | 0.644 | 0.803 | 0.701 |
+| Least DOUT margin at the read sample, checkerboard (mV) | 900 | 810 | 1002 | 810 | 990 |
+| Least PRE_B to WL separation at the pins, checkerboard with `column_ctrl` (ns) | 0.885 | 1.775 | 0.492 | 1.776 | 0.611 |
+| t_WS at the pins, checkerboard with `column_ctrl`, least / greatest (ns) | 0.350 / 0.351 | 0.352 / 0.355 | 0.350 / 0.350 | 0.350 / 0.351 | 0.350 / 0.351 |
 
-The first read after power-up is the slowest read at every corner, because between reads the preamp pair's common source floats up and the tail first discharges it, so that read gets less gain at the strobe. The offset bench starts every sample from that state. Of the 0.923 pJ read at tt, the preamp and its bias take 0.228 pJ. The same read on the core's schematic takes 0.821 pJ (`signoff sim signoff/assaysense.toml energy --corner tt --schematic` on the sources of commit 5b41480), so the extracted wiring of the core costs about 0.10 pJ. The SL split at the strobe is 36 to 41 mV for a 50 mV bitline split, because the preamp's input loads the sense lines. One offset sample takes about 9 s of CPU, a whole-column access or energy run about 5 s, and a 128-cycle checkerboard about 60 to 70 s.
+The first read after power-up is the slowest read at every corner, because between reads the preamp pair's common source floats up and the tail first discharges it, so that read gets less gain at the strobe. The offset bench starts every sample from that state. Of the 0.923 pJ read at tt, the preamp and its bias take 0.228 pJ. The same read on the core's schematic takes 0.821 pJ (`signoff sim signoff/assaysense.toml energy --corner tt --schematic` on the sources of commit 5b41480), so the extracted wiring of the core costs about 0.10 pJ. The SL split at the strobe is 36 to 41 mV for a 50 mV bitline split, because the preamp's input loads the sense lines. One offset sample takes about 9 s of CPU, a whole-column access or energy run about 5 s, a model run 45 s, and a 128-cycle checkerboard with `column_ctrl` in d_cosim 142 to 147 s (60 to 70 s from sources alone, because ngspice tightens its time steps with XSPICE devices). The flow bench's hold slack includes its output-order margins: PRE_B to WL at least 0.44 ns over its 100 ps, WL off 0.37 ns before WE, and the held command settled 0.25 ns before its gate opens. The flow took 75 s.
+
+`make checkerboard-gates` ran the same checkerboard at tt with the flow's routed `column_ctrl` (113 cell instances) at transistor level in place of d_cosim, on the sources of commit 34f04b0: 0 bit errors of DOUT and q, t_WS 0.340 to 0.344 ns and PRE_B to WL at least 0.651 ns at the pins, in 1049 s of CPU.
 
 ### Mismatch with other seeds
 
