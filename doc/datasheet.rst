@@ -304,7 +304,7 @@ These are from the CI run on commit 34f04b0, with the core extracted. On the cor
 Crossings
 ---------
 
-Each block's shortest bench also ran at four crossings of the specification's ranges that no corner holds, with every row met and no sample failed. The results are in the crossings document.
+Each block's shortest bench also ran at four crossings of the specification's ranges that no corner holds (ss at 1.62 V and 105 C with high passives, ff at 1.62 V and 105 C, ss at 1.62 V and -40 C with low passives, ff at 1.98 V and 105 C with high passives), with every row met and no sample failed. The worst figures were 0.564 ns SAE to DOUT and 0.894 ns WL to DOUT (both ss at 105 C), 3.87 mV offset sigma over 20 samples (ff, 1.98 V, 105 C, high passives), 55.1 uA cell read current at mean less 3 sigma (ss at 105 C) and 123 ps for the shortest SO or SOB pulse kept. These come from ``make crossings`` on the sources of commit 5b41480, with the core extracted, and the crossings document gives every figure. That run's checkerboard was driven from sources, before ``column_ctrl`` existed, and the crossings were not run again with it.
 
 Control logic
 -------------

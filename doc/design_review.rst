@@ -195,7 +195,7 @@ Before the column model and the control logic were written, their plan was revie
    * - M1
      - set_data_check between two outputs paired each edge with the next cycle's (9.55 ns of slack that can never fail) or, with a hold multicycle of -1, timed the short path of an AND gate whose other input hides it (-0.45 ns that always fails), while the real separations were +0.41 and +0.08 ns.
      - Serious
-     - Each ordered control is an AND of a phase clock and an enable from a register, so OpenSTA's inferred clock-gating checks time the enables. The separation of two phase clocks is computed by the flow script from each edge's arrival on its own path, at the slow and fast corners with the 5 % derate, and counts in hold_slack_ns.
+     - Each ordered control is one gate of a phase clock and an enable held from the falling clock. OpenSTA inferred no clock-gating check on these gates, so the flow script takes each edge's arrival on the path that moves it, for every output order and for each held enable against its gate's opening, at the slow and fast corners with the 5 % derate, and counts the worst margin in hold_slack_ns.
      - flow bench (hold_slack_ns); its self-test on a copy with the chain shorted
    * - M2
      - ORFS's remove_buffers in global placement removed all four dlygate4sd3_1 instances of a test netlist, and the platform's footprint matching lets the resizer swap them for plain buffers. A keep attribute in the RTL does not reach OpenROAD.
@@ -216,7 +216,7 @@ Before the column model and the control logic were written, their plan was revie
      - The write enables came from the rising-edge registers, so at the clock edge after a write the next cycle's WSEL reached the pins with the old DIN while WE was still on. Only a 0.08 ns race at ff kept the old row's WL off first.
      - Serious
      - Every access control comes from a second set of registers loaded on the falling clock. WE and WSEL are gated by a write window that opens after that set has settled and closes after WL has fallen, and DIN changes only while every WL is off.
-     - logic bench on the netlist with its SDF at the slow and fast corners; flow bench (clock-gating checks)
+     - logic bench on the netlist with its SDF at the slow and fast corners; flow bench (order margins in hold_slack_ns)
    * - m1
      - The offset sigma, referred to the sense lines, was added after the preamp, which divided it by A_eff.
      - Minor

@@ -55,7 +55,7 @@ PRE_B falls only after the word line has fallen. A reset holds the column in pre
 
 ## Results
 
-The figures below were made by `signoff run` inside `.ci/run` on a clean clone of commit 34f04b0 with an empty HOME, unless a table names another run. It took 16.8 minutes on 8 cores and ended SIGNOFF PASS for both configurations. In every run the sense core is its extracted layout and every other cell its schematic, with the column's estimated wire loads and the kit's models in ngspice. The model row compares `column_model` with those transistors. The logic rows come from `column_ctrl`'s RTL and its synthesized netlist in Icarus, and the flow rows from its routed netlist. The same run on the earlier commits a6802db and 2abc8c5 gave the same figures for every transistor row.
+The figures below were made by `signoff run` inside `.ci/run` on a clean clone of commit 34f04b0 with an empty HOME, unless a table names another run. It took 16.8 minutes on 8 cores and ended SIGNOFF PASS for both configurations. A second such run on commit 5a21b5c, after the README and datasheet were written, took 16.4 minutes and also ended SIGNOFF PASS for both. In every run the sense core is its extracted layout and every other cell its schematic, with the column's estimated wire loads and the kit's models in ngspice. The model row compares `column_model` with those transistors. The logic rows come from `column_ctrl`'s RTL and its synthesized netlist in Icarus, and the flow rows from its routed netlist. The same run on the earlier commits a6802db and 2abc8c5 gave the same figures for every transistor row.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
