@@ -40,7 +40,7 @@ WL_AT = TIMING.precharge + TIMING.pre_to_wl
 SPLITS_MV = (10.0, 30.0, 100.0, 300.0, 600.0)
 WARM_UP_MV = 50.0
 SPLIT_OHMS = 100
-BITLINE_CAP = "20f"
+BITLINE_CAP = offset.BITLINE_CAP
 
 # Sense path: the split is applied from just after PRE_B rises until well after SAE falls
 SPLIT_ON = TIMING.precharge + 0.05e-9
@@ -265,19 +265,7 @@ def opening(title, setup, column=False):
 
 
 def closing(name, stop, vectors, max_step):
-    return [
-        "",
-        f".save {' '.join(vectors)}",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 5p {stop * 1e9:.3f}n 0 {max_step * 1e12:.0f}p",
-        f"wrdata {name}.txt {' '.join(vectors)}",
-        ".endc",
-        ".end",
-    ]
+    return stimulus.transient_lines(f"{name}.txt", vectors, "5p", f"{stop * 1e9:.3f}n", max_step)
 
 
 def column_instance():

@@ -471,6 +471,16 @@ BENCHES = {
 }
 
 
+def transient_lines(output, vectors, step, stop, max_step, rusage=False):
+    """Closing lines of a deck: save the vectors, run the transient, write them out."""
+    lines = ["", f".save {' '.join(vectors)}", "", ".control", "set num_threads=1",
+             "set wr_singlescale", "set wr_vecnames",
+             f"tran {step} {stop} 0 {max_step * 1e12:.0f}p", f"wrdata {output} {' '.join(vectors)}"]
+    if rusage:
+        lines.append("rusage")
+    return lines + [".endc", ".end"]
+
+
 def deck(bench, timing=Timing(), column="netlist/column.spice",
          sense_amp="build/xschem/sense_amp.spice", generator="scripts/gen_benches.py",
          cosim_timing=CosimTiming(), gates=None):
@@ -514,18 +524,6 @@ def deck(bench, timing=Timing(), column="netlist/column.spice",
             f" W={PREAMP_LOAD['W']} L={PREAMP_LOAD['L']}",
         ]
     lines += ["", "* Stored data"] + initial_conditions(state)
-    lines += [
-        "",
-        f".save {' '.join(vectors)}",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 10p {bench.stop * 1e9:.1f}n 0 {bench.max_step * 1e12:.0f}p",
-        f"wrdata {bench.output} {' '.join(vectors)}",
-        "rusage",
-        ".endc",
-        ".end",
-    ]
+    lines += transient_lines(bench.output, vectors, "10p", f"{bench.stop * 1e9:.1f}n",
+                             bench.max_step, rusage=True)
     return "\n".join(lines) + "\n"

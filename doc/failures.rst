@@ -96,7 +96,7 @@ RPM lost from the GDS
 Control logic and model
 -----------------------
 
-These were met while ``column_ctrl`` and ``column_model`` were written, in the logic, flow and model benches and in the review's own small Icarus and OpenSTA benches.
+These were met while ``column_ctrl`` and ``column_model`` were written, in the logic, flow and model benches and in the review's own small Icarus and OpenSTA benches. Timing figures of the logic come from OpenSTA or Icarus with the kit's Liberty. The checkerboard figures come from ``signoff sim`` of the checkerboard bench, with the sense core extracted and every other cell from its schematic.
 
 Word line timed by the clock chain
    With WL a delay chain after the falling clock and SAE from the outside strobe, t_WS moved with the corner (0.54 ns at ff, about 0 at ss, for 0.35 ns at tt), because one delay cell slows 2.7 times from ff to ss and the strobe path barely moves. WL is now timed by the outside strobe wl_in through a gate path matched to SAE's, and the chain only guards the PRE_B-to-WL order.
