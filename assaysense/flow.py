@@ -29,6 +29,27 @@ TIMING_TIMEOUT_S = 300
 
 TIMING_LINE = re.compile(r"^(setup|hold) (\w+) (-?[0-9.]+)$")
 ORDER_LINE = re.compile(r"^order (\w+) (\w+) (-?[0-9.]+)$")
+PIN_ORDER_LINE = re.compile(r"^pin_order (\w+) (\w+) (-?[0-9.]+) (\w+):(rise|fall|either) (\w+):(rise|fall|either)$")
+SLEW_LINE = re.compile(r"^slew (\w+) (\w+) (rise|fall) ([0-9.]+)$")
+
+# Liberty of each timing corner, as the timing script reads them
+LIBERTY = {"slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_100C_1v95.lib"}
+KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+
+# The inverter between each output port and its column pin, as the column
+# benches drive them, and the pin's load in pF: the charge that the pin takes
+# on its rising edge over VDD, from a write and read sequence of the whole
+# column at tt with the sense core extracted, rounded up
+PIN_DRIVERS = {
+    "pre": ("sky130_fd_sc_hd__inv_4", 0.016),
+    "wl_b": ("sky130_fd_sc_hd__inv_2", 0.006),
+    "we_b": ("sky130_fd_sc_hd__inv_1", 0.003),
+    "wsel_b": ("sky130_fd_sc_hd__inv_2", 0.006),
+    "din_b": ("sky130_fd_sc_hd__inv_1", 0.004),
+}
+
+# The constraints' derate, applied to the inverters too
+DERATE = 0.05
 DELAY_LINE = re.compile(r"^delay_cell (\w+) (\S+)$")
 ROUTE_LINE = re.compile(r"Number of violations = (\d+)")
 
@@ -37,9 +58,15 @@ class FlowError(Exception):
     pass
 
 
-def parse_timing(text):
-    """Worst setup and hold slack, the order margins and the delay cells of a timing report."""
+def parse_timing(text, pin_delay=None):
+    """Worst setup and hold slack, the order margins and the delay cells of a timing report.
+
+    pin_delay(corner, port, edge, slew) gives the delay of the inverter behind
+    a port to its column pin, for an edge of the port, and turns each margin
+    between two ports into a margin between their pins.
+    """
     setup, hold, order, cells = {}, {}, {}, {}
+    pin_orders, slews = [], {}
     ended = False
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
@@ -60,6 +87,15 @@ def parse_timing(text):
             corner, name, value = match.groups()
             order[(corner, name)] = float(value)
             continue
+        match = PIN_ORDER_LINE.match(line)
+        if match:
+            pin_orders.append(match.groups())
+            continue
+        match = SLEW_LINE.match(line)
+        if match:
+            corner, port, edge, value = match.groups()
+            slews[(corner, port, edge)] = float(value)
+            continue
         match = DELAY_LINE.match(line)
         if match:
             cells[match.group(1)] = match.group(2)
@@ -78,10 +114,105 @@ def parse_timing(text):
             raise FlowError(f"timing report: delay cell {cell} not listed")
         if cells[cell] == "missing":
             raise FlowError(f"delay cell {cell} is missing or resized in the routed netlist")
+    for corner in CORNERS:
+        if not any(entry[0] == corner for entry in pin_orders):
+            raise FlowError(f"timing report: no pin order margin at {corner}")
+    for corner, name, margin, early, early_edge, late, late_edge in pin_orders:
+        if pin_delay is None:
+            raise FlowError("timing report: pin order margins need the pin inverters' delays")
+
+        def delays(port, edge):
+            edges = ("rise", "fall") if edge == "either" else (edge,)
+            found = []
+            for one in edges:
+                if (corner, port, one) not in slews:
+                    raise FlowError(f"timing report: no {one} slew of {port} at {corner}")
+                found.append(pin_delay(corner, port, one, slews[(corner, port, one)]))
+            return found
+
+        # The later pin at its earliest, the earlier pin at its latest
+        order[(corner, name)] = (float(margin) + (1 - DERATE) * min(delays(late, late_edge))
+                                 - (1 + DERATE) * max(delays(early, early_edge)))
     values = list(setup.values()) + list(hold.values()) + list(order.values())
     if not all(math.isfinite(value) for value in values):
         raise FlowError("timing report: a slack is not a number")
     return setup, hold, order
+
+
+def liberty_cell(text, cell):
+    """The text of one cell group of a Liberty file."""
+    match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.MULTILINE)
+    if not match:
+        raise FlowError(f"Liberty holds no cell {cell}")
+    depth, start = 1, match.end()
+    for index in range(start, len(text)):
+        if text[index] == "{":
+            depth += 1
+        elif text[index] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[start:index]
+    raise FlowError(f"Liberty cell {cell} has no closing brace")
+
+
+def numbers(text, what):
+    try:
+        return [float(value) for value in text.replace("\\", " ").replace('"', " ").split(",")]
+    except ValueError:
+        raise FlowError(f"Liberty {what} is not a list of numbers") from None
+
+
+def delay_tables(text, cell):
+    """cell_rise and cell_fall of a one-input cell: input transitions in ns,
+    loads in pF and delays in ns."""
+    body = liberty_cell(text, cell)
+    tables = {}
+    for edge in ("rise", "fall"):
+        pattern = (rf"cell_{edge}\s*\(\s*\"?\w+\"?\s*\)\s*\{{\s*index_1\s*\(([^)]*)\)\s*;"
+                   rf"\s*index_2\s*\(([^)]*)\)\s*;\s*values\s*\(([^)]*)\)")
+        found = re.findall(pattern, body)
+        if len(found) != 1:
+            raise FlowError(f"Liberty cell {cell} holds {len(found)} cell_{edge} tables, expected one")
+        slews, loads, values = (numbers(part, f"{cell} cell_{edge}") for part in found[0])
+        if len(values) != len(slews) * len(loads):
+            raise FlowError(f"Liberty cell {cell} cell_{edge} has {len(values)} values "
+                            f"for a {len(slews)} by {len(loads)} grid")
+        tables[edge] = (slews, loads, [values[row * len(loads):(row + 1) * len(loads)]
+                                       for row in range(len(slews))])
+    return tables
+
+
+def interpolate(table, slew, load):
+    """Bilinear interpolation inside a delay table; a point outside it fails."""
+    slews, loads, values = table
+
+    def bracket(axis, value, what):
+        if not axis[0] <= value <= axis[-1]:
+            raise FlowError(f"{what} {value:g} lies outside the table ({axis[0]:g} to {axis[-1]:g})")
+        upper = next(index for index in range(1, len(axis)) if value <= axis[index])
+        return upper - 1, (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
+
+    row, across = bracket(slews, slew, "input transition")
+    column, up = bracket(loads, load, "load")
+    low = values[row][column] + (values[row][column + 1] - values[row][column]) * up
+    high = values[row + 1][column] + (values[row + 1][column + 1] - values[row + 1][column]) * up
+    return low + (high - low) * across
+
+
+def pin_delays(pdk_root):
+    """pin_delay for parse_timing, from the kit's Liberty at each corner."""
+    tables = {}
+    for corner, name in LIBERTY.items():
+        text = read(Path(pdk_root) / KIT_LIB / name)
+        tables[corner] = {cell: delay_tables(text, cell) for cell, _ in PIN_DRIVERS.values()}
+
+    def pin_delay(corner, port, edge, slew):
+        cell, load = PIN_DRIVERS[port]
+        # The inverter's output moves opposite to its input
+        output = "rise" if edge == "fall" else "fall"
+        return interpolate(tables[corner][cell][output], slew, load)
+
+    return pin_delay
 
 
 def parse_route(metrics_text, log_text):
@@ -168,7 +299,7 @@ def main(argv=None):
         run(["openroad", "-no_init", "-exit", "-threads", "1", "flow/timing.tcl"],
             folder / "timing.log", TIMING_TIMEOUT_S, env)
 
-        setup, hold, order = parse_timing(read(report))
+        setup, hold, order = parse_timing(read(report), pin_delays(os.environ.get("PDK_ROOT", "")))
         violations = parse_route(read(LOGS / "5_2_route.json"), read(LOGS / "5_2_route.log"))
         result.update(figures(setup, hold, order, violations))
         worst = min(order, key=order.get)

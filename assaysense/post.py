@@ -80,8 +80,10 @@ def access(wave, bench):
     half = supply(wave) / 2
     t = wave.time
 
-    # Skip the first read, which only sets DOUT to the opposite value
-    reads = stimulus.expected_reads(bench.cycles, bench.state)[1:]
+    # Count the first read only where the deck starts DOUT at the opposite value
+    reads = stimulus.expected_reads(bench.cycles, bench.state)
+    if not bench.first_read_counts:
+        reads = reads[1:]
     check_reads(wave, bench, reads)
 
     figures = {}
@@ -94,7 +96,9 @@ def access(wave, bench):
         rise = measure.cross(t, wave[word_line], half, "rise", start, end, name=word_line)
         dout = measure.cross(t, wave["dout"], half, edge, rise, end, name="DOUT")
         sae = measure.cross(t, wave["sae"], half, "rise", start, end, name="SAE")
-        delays[f"t_wl_dout_read{bit}_ns"] = (dout - rise) * 1e9
+        # Keep the slower of two reads of the same value
+        name = f"t_wl_dout_read{bit}_ns"
+        delays[name] = max(delays.get(name, 0.0), (dout - rise) * 1e9)
         separations.append((sae - rise) * 1e9)
 
     figures.update(delays)
@@ -114,13 +118,20 @@ def energy(wave, bench):
         raise PostError("the load replica carries no current")
     load_ohms = vdd / replica
 
-    # Take whole cycles, so each holds the restore of the read before it
+    # Take whole cycles, so each holds the restore of the read before it. A
+    # read costs the column's own supply and the charge its pins take.
+    figures = {}
+    pins = {}
     energies = {}
     sense = {}
     for index, bit in reads:
         start, end = cycle_window(index)
-        joules = measure.supply_energy(wave.time, wave["i(vvdd)"], vdd, start, end)
-        energies[f"e_read{bit}_pj"] = joules * 1e12
+        supply_pj = measure.supply_energy(wave.time, wave["i(vvdd)"], vdd, start, end) * 1e12
+        pins[bit] = {group: coulombs * vdd * 1e12
+                     for group, coulombs in pin_charges(wave, start, end).items()}
+        figures[f"e_supply_read{bit}_pj"] = supply_pj
+        figures[f"e_pins_read{bit}_pj"] = sum(pins[bit].values())
+        energies[f"e_read{bit}_pj"] = supply_pj + sum(pins[bit].values())
 
         # Split off the preamp and bias charge
         drawn = sum(vdd - wave[name] for name in stimulus.PREAMP_OUTPUTS) / load_ohms
@@ -128,12 +139,37 @@ def energy(wave, bench):
         coulombs = measure.integrate(wave.time, drawn, start, end)
         sense[f"e_preamp_bias_read{bit}_pj"] = coulombs * vdd * 1e12
 
-    figures = dict(energies)
+    figures.update(energies)
     figures.update(sense)
-    figures["e_read_pj"] = measure.worst(energies)[1]
+    worst_name, figures["e_read_pj"] = measure.worst(energies)
+    worst_bit = next(bit for bit in pins if worst_name == f"e_read{bit}_pj")
+    figures["e_pins_pj"] = figures[f"e_pins_read{worst_bit}_pj"]
+    for group, picojoules in pins[worst_bit].items():
+        figures[f"e_pin_{group.lower()}_pj"] = picojoules
     figures["e_preamp_bias_pj"] = measure.worst(sense)[1]
     figures["r_load_ohm"] = load_ohms
     return figures
+
+
+# Pin groups whose charge the energy bench prints apart
+PIN_GROUPS = ("PRE_B", "SAE", "RSEL_B", "WL", "WSEL", "WE", "DIN")
+
+
+def pin_group(pin):
+    return next(group for group in PIN_GROUPS if pin.startswith(group))
+
+
+def pin_charges(wave, start, end):
+    """Charge in coulombs that each pin group takes from its driver over a window.
+
+    A driver draws from its supply only while it charges its pin, so only the
+    current into the pin counts.
+    """
+    charges = dict.fromkeys(PIN_GROUPS, 0.0)
+    for pin, name in zip(stimulus.CONTROLS, stimulus.PIN_CURRENTS):
+        inward = np.clip(np.asarray(wave[name], dtype=float), 0.0, None)
+        charges[pin_group(pin)] += measure.integrate(wave.time, inward, start, end)
+    return charges
 
 
 def checkerboard(wave, bench):

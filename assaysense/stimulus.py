@@ -30,6 +30,12 @@ DRIVERS = {
 }
 DOUT_LOAD = ("sky130_fd_sc_hd__inv_4", "5f")
 
+# Word line to sense enable at the pins, set from the split that a cell 3 sigma
+# below its mean read current gives at the slowest crossing, and the word line's
+# end after SAE, which bounds the read line's swing
+T_WS = 0.2e-9
+WL_AFTER_SAE = 0.2e-9
+
 
 @dataclass(frozen=True)
 class Cycle:
@@ -57,12 +63,16 @@ class Timing:
     edge: float = 100e-12
     precharge: float = 5.0e-9
     pre_to_wl: float = 0.2e-9
-    t_ws: float = 0.35e-9
+    t_ws: float = T_WS
     sae_lead: float = 3e-12
     sae_width: float = 1.0e-9
-    read_wl_width: float = 1.5e-9
+    wl_after_sae: float = WL_AFTER_SAE
     write_wl_width: float = 3.6e-9
     write_hold: float = 0.3e-9
+
+    @property
+    def read_wl_width(self):
+        return self.t_ws + self.wl_after_sae
 
 
 def checkerboard_bit(row, column):
@@ -196,17 +206,26 @@ def format_pwl(name, node, points, per_line=4):
     return lines
 
 
-def driver_lines(cycles, timing=Timing()):
+def driver_lines(cycles, timing=Timing(), ammeters=False):
+    """Pin drivers from sources. With ammeters, a 0 V source between each
+    driver's output and its pin measures the charge that the pin takes."""
     initial, changes = pin_events(cycles, timing)
     lines = []
     for pin in CONTROLS:
         node = pin.lower()
         cell, reason = driver_of(pin)
+        output = f"drv_{node}" if ammeters else node
         lines.append(f"* {pin}, {cell.split('__')[1]} for {reason}")
         lines += format_pwl(f"Vsrc_{node}", f"src_{node}", pwl(initial[pin], changes[pin], timing.edge))
         lines.append(f"Rsrc_{node} src_{node} in_{node} {SOURCE_OHMS}")
-        lines.append(f"Xdrv_{node} in_{node} 0 0 vdrv vdrv {node} {cell}")
+        lines.append(f"Xdrv_{node} in_{node} 0 0 vdrv vdrv {output} {cell}")
+        if ammeters:
+            lines.append(f"Vpin_{node} {output} {node} 0")
     return lines
+
+
+# Current from each driver into its column pin, positive into the pin
+PIN_CURRENTS = tuple(f"i(vpin_{pin.lower()})" for pin in CONTROLS)
 
 
 # The checkerboard driven by column_ctrl
@@ -250,17 +269,27 @@ class CosimTiming:
     WL. Each hand-off between the column and the logic takes handoff, because
     with a few ps ngspice accepts steps behind Icarus's time and the shim
     reports time reversal.
+
+    d_cosim posts an output exactly logic_delay after Icarus made it only while
+    ngspice's step is shorter than that delay. A longer step truncates the step
+    and can post the output up to a step late, which moved one word-line edge
+    142 ps at ss_cold, so logic_delay is twice the checkerboard's largest step.
     """
     reset_release: float = 2.0e-9
     command_setup: float = 2.5e-9
-    wl_gap: float = 2.5e-9
-    t_ws: float = 0.35e-9
+    wl_gap: float = 2.7e-9
+    t_ws: float = T_WS
     sae_lead: float = 0.016e-9
     sae_width: float = 1.0e-9
-    read_wl_width: float = 1.5e-9
+    wl_after_sae: float = WL_AFTER_SAE
     write_wl_hold: float = 0.5e-9
     edge: float = 100e-12
     handoff: float = 100e-12
+    logic_delay: float = 200e-12
+
+    @property
+    def read_wl_width(self):
+        return self.t_ws + self.wl_after_sae
 
 
 def logic_node(port):
@@ -277,7 +306,7 @@ def cosim_lines(timing=CosimTiming()):
         "* it reads from two bridges. fs_cold and sf_hot take the ss and ff Liberty,",
         "* the nearest that the kit has.",
         f'.model column_ctrl_logic d_cosim simulation="ivlng" sim_args=["{COSIM_BUILD}"]'
-        f" delay={picoseconds}",
+        f" delay={timing.logic_delay * 1e12:g}p",
     ]
     outputs = [f"d_{pin.lower()}" for pin in LOGIC_PINS] + [f"d_{flag}" for flag in LOGIC_FLAGS]
     steps = [f"d_supply_above_{step:g}".replace(".", "v") for step in SUPPLY_STEPS]
@@ -430,6 +459,8 @@ class Bench:
     start: float = 0.0
     trailing: int = 0
     logic: str = "sources"
+    pin_ammeters: bool = False
+    first_read_counts: bool = False
 
     @property
     def output(self):
@@ -458,11 +489,12 @@ BIAS_CURRENTS = ("@m.xcol.xsa.xm34.msky130_fd_pr__pfet_01v8[id]",)
 
 BENCHES = {
     "access": Bench("access", "assaysense access bench, whole column", tuple(access_cycles()),
-                    access_state(), PIN_VECTORS + ("v(wl5)", "v(sae)"), 20e-12),
+                    access_state(), PIN_VECTORS + ("v(wl5)", "v(sae)"), 20e-12,
+                    first_read_counts=True),
     "energy": Bench("energy", "assaysense read energy bench, whole column", tuple(access_cycles()),
                     access_state(),
                     PIN_VECTORS + ("v(wl5)", "i(vvdd)") + PREAMP_OUTPUTS + (LOAD_REPLICA,)
-                    + BIAS_CURRENTS, 20e-12),
+                    + BIAS_CURRENTS + PIN_CURRENTS, 20e-12, pin_ammeters=True),
     "checkerboard": Bench("checkerboard", "assaysense checkerboard bench, whole column, driven by column_ctrl",
                           tuple(checkerboard_cycles()), checkerboard_state(inverse=True),
                           PIN_VECTORS + tuple(f"v({line.lower()})" for line in WORD_LINES)
@@ -510,7 +542,7 @@ def deck(bench, timing=Timing(), column="netlist/column.spice",
     if bench.logic == "sources":
         lines += [f"* Control drivers, each fed through {SOURCE_OHMS} ohm (about an inv_4 output) from a source",
                   "* that is the complement of its pin"]
-        lines += driver_lines(cycles, timing)
+        lines += driver_lines(cycles, timing, ammeters=bench.pin_ammeters)
     elif gates:
         lines += gates_lines(cycles, gates, cosim_timing)
     else:
@@ -524,6 +556,11 @@ def deck(bench, timing=Timing(), column="netlist/column.spice",
             f" W={PREAMP_LOAD['W']} L={PREAMP_LOAD['L']}",
         ]
     lines += ["", "* Stored data"] + initial_conditions(state)
+    if bench.first_read_counts:
+        first = expected_reads(cycles, state)[0][1]
+        lines += ["", "* DOUT starts opposite to the first read, so that the first read after",
+                  "* power-up moves it and counts",
+                  f".ic v(dout)={'0' if first else '{vdd}'}"]
     lines += transient_lines(bench.output, vectors, "10p", f"{bench.stop * 1e9:.1f}n",
                              bench.max_step, rusage=True)
     return "\n".join(lines) + "\n"

@@ -5,7 +5,7 @@ set period 10.0
 # Strobe edges in the cycle, in ns after clk rises. The word-line strobe rises
 # after the access phase opens at the slow corner.
 set wl_rise 7.7
-set sae_rise 8.05
+set sae_rise 7.9
 
 # Clocks
 create_clock -name clk -period $period [get_ports clk]

@@ -48,44 +48,82 @@ proc order_cell_pin {cell name} {
     error "order: [get_full_name $cell] has no pin $name"
 }
 
-# Margins at one corner, as a list of name and margin in ns. Both inputs of
-# each phase gate follow one clock edge, and only one of them moves its output
-# on that edge. OpenSTA would time the hidden input too, so every edge is taken
-# on the path through the input that moves it.
-proc order_margins {corner} {
+# Slew of the worst bit of an output bus at a corner, for an edge of the port.
+# OpenSTA keeps the greatest slew over the corners and the least, and the slow
+# corner gives the one, the fast corner the other.
+proc order_port_slew {corner edge ports} {
+    set property [expr {$corner eq "slow" ? "slew_max_$edge" : "slew_min_$edge"}]
+    set worst ""
+    foreach port [get_ports $ports] {
+        set slew [get_property $port $property]
+        if {$worst eq "" || ($corner eq "slow" && $slew > $worst) || ($corner ne "slow" && $slew < $worst)} {
+            set worst $slew
+        }
+    }
+    if {$worst eq ""} {
+        error "order: no slew of $ports at $corner"
+    }
+    return $worst
+}
+
+# Order of the outputs, as a list of name, margin in ns at column_ctrl's
+# ports, and the earlier and later port with the edge of each. The column
+# pins lie behind an inverter on each port, whose delay the caller adds.
+proc order_pin_margins {corner} {
     set clk [get_ports clk]
     set registers [all_registers -edge_triggered -clock_pins]
     set access_clk [get_pins u_access/A]
     set access_chain [get_pins u_access/B]
-    set window_early [get_pins u_window/A]
-    set window_late [get_pins u_window/B]
+    set window [get_pins u_window*/A]
     set precharge_clk [get_pins u_precharge/A]
     set precharge_chain [get_pins u_precharge/B]
 
-    # Release: PRE_B rises as clk falls, WL and WE open a chain later
+    # Release: PRE_B rises as clk falls, WL and WE open a chain later. In a
+    # write WE and WSEL must lead WL, which the outside strobe raises.
     set pre_release [order_port_arrival $corner max fall pre -fall_from $clk -through $precharge_clk]
     set wl_on [order_port_arrival $corner min fall {wl_b[*]} -fall_from $clk -through $access_chain]
-    set we_on [order_port_arrival $corner min fall {we_b wsel_b[*]} -fall_from $clk -through $window_late]
+    set we_on [order_port_arrival $corner min fall {we_b wsel_b[*]} -fall_from $clk -through $window]
+    set wl_strobed [order_port_arrival $corner min fall {wl_b[*]} -rise_from [get_ports wl_in]]
+    set we_on_late [order_port_arrival $corner max fall we_b -fall_from $clk -through $window]
+    set wsel_on_late [order_port_arrival $corner max fall {wsel_b[*]} -fall_from $clk -through $window]
 
     # Close: WL shuts as clk rises, WE and WSEL one tap later, precharge last
     set wl_off [order_port_arrival $corner max rise {wl_b[*]} -rise_from $clk -through $access_clk]
-    set we_off [order_port_arrival $corner min rise we_b -rise_from $clk -through $window_early]
-    set wsel_off [order_port_arrival $corner min rise {wsel_b[*]} -rise_from $clk -through $window_early]
-    set write_off [order_port_arrival $corner max rise {we_b wsel_b[*]} -rise_from $clk -through $window_early]
+    set we_off [order_port_arrival $corner min rise we_b -rise_from $clk -through $window]
+    set wsel_off [order_port_arrival $corner min rise {wsel_b[*]} -rise_from $clk -through $window]
+    set we_off_late [order_port_arrival $corner max rise we_b -rise_from $clk -through $window]
+    set wsel_off_late [order_port_arrival $corner max rise {wsel_b[*]} -rise_from $clk -through $window]
     set pre_on [order_port_arrival $corner min rise pre -rise_from $clk -through $precharge_chain]
 
     # DIN moves only from its falling-clock register
     set din_early [order_arrival $corner min [get_ports din_b] -from $registers -to [get_ports din_b]]
     set din_late [order_arrival $corner max [get_ports din_b] -from $registers -to [get_ports din_b]]
 
-    set margins [list \
-        pre_to_wl [expr {$wl_on - $pre_release - 0.1}] \
-        wl_off_to_we [expr {$we_off - $wl_off}] \
-        wl_off_to_wsel [expr {$wsel_off - $wl_off}] \
-        wl_off_to_pre [expr {$pre_on - $wl_off}] \
-        write_off_to_pre [expr {$pre_on - $write_off}] \
-        wl_off_to_din [expr {$din_early - $wl_off}] \
-        din_to_write [expr {min($wl_on, $we_on) - $din_late}]]
+    return [list \
+        pre_to_wl [expr {$wl_on - $pre_release - 0.1}] pre:fall wl_b:fall \
+        write_to_wl [expr {$wl_strobed - $we_on_late}] we_b:fall wl_b:fall \
+        write_select_to_wl [expr {$wl_strobed - $wsel_on_late}] wsel_b:fall wl_b:fall \
+        wl_off_to_we [expr {$we_off - $wl_off}] wl_b:rise we_b:rise \
+        wl_off_to_wsel [expr {$wsel_off - $wl_off}] wl_b:rise wsel_b:rise \
+        wl_off_to_pre [expr {$pre_on - $wl_off}] wl_b:rise pre:rise \
+        write_off_to_pre [expr {$pre_on - $we_off_late}] we_b:rise pre:rise \
+        write_select_off_to_pre [expr {$pre_on - $wsel_off_late}] wsel_b:rise pre:rise \
+        wl_off_to_din [expr {$din_early - $wl_off}] wl_b:rise din_b:either \
+        din_to_wl [expr {$wl_on - $din_late}] din_b:either wl_b:fall \
+        din_to_write [expr {$we_on - $din_late}] din_b:either we_b:fall]
+}
+
+# Margins inside column_ctrl at one corner, as a list of name and margin in ns.
+# Both inputs of each phase gate follow one clock edge, and only one of them
+# moves its output on that edge. OpenSTA would time the hidden input too, so
+# every edge is taken on the path through the input that moves it.
+proc order_margins {corner} {
+    set clk [get_ports clk]
+    set registers [all_registers -edge_triggered -clock_pins]
+    set access_clk [get_pins u_access/A]
+    set access_chain [get_pins u_access/B]
+    set window [get_pins u_window*/A]
+    set margins {}
 
     # Gates: the held enable settles before its phase clock opens, and moves
     # again only after the phase clock has shut
@@ -101,8 +139,8 @@ proc order_margins {corner} {
         set enable [order_cell_pin $cell [expr {[llength [get_pins -of_objects $cell]] == 4 ? "C" : "B"}]]
         set name [get_full_name $cell]
         if {$name eq "u_we" || [string match *u_wsel* $name]} {
-            set chain $window_late
-            set early $window_early
+            set chain $window
+            set early $window
         } else {
             set chain $access_chain
             set early $access_clk

@@ -57,6 +57,14 @@ foreach corner {slow fast} {
     foreach {name margin} [order_margins $corner] {
         puts $out [format "order %s %s %.4f" $corner $name $margin]
     }
+    foreach {name margin early late} [order_pin_margins $corner] {
+        puts $out [format "pin_order %s %s %.4f %s %s" $corner $name $margin $early $late]
+    }
+    foreach {port ports} {pre pre wl_b {wl_b[*]} we_b we_b wsel_b {wsel_b[*]} din_b din_b} {
+        foreach edge {rise fall} {
+            puts $out [format "slew %s %s %s %.4f" $corner $port $edge [order_port_slew $corner $edge $ports]]
+        }
+    }
     puts "timing: $corner done"
 }
 puts $out "end"

@@ -2,7 +2,11 @@
 
 drc off
 set root [file normalize [file join [file dirname [info script]] ..]]
-set out [file join $root build layout]
+if {[info exists ::env(SENSE_CORE_OUT)]} {
+    set out [file normalize $::env(SENSE_CORE_OUT)]
+} else {
+    set out [file join $root build layout]
+}
 file mkdir $out
 
 # Paint and place in microns
@@ -33,9 +37,27 @@ proc via1 {x y} {
     sky130::via1_draw
 }
 
+# Via 1 with its metal 1 drawn long in y, to pass beside a neighbouring wire
+proc via1v {x y} {
+    centred $x $y 0.26 0.26
+    paint via1
+    centred $x $y 0.26 0.36
+    paint m1
+    centred $x $y 0.36 0.26
+    paint m2
+}
+
 proc via2 {x y} {
     centred $x $y 0.28 0.28
     sky130::via2_draw
+}
+
+# Via 3 with metal 3 widened to its least area
+proc via3 {x y} {
+    centred $x $y 0.32 0.32
+    sky130::via3_draw
+    centred $x $y 0.5 0.5
+    paint m3
 }
 
 proc stack {x y} {
@@ -43,10 +65,10 @@ proc stack {x y} {
     via2 $x $y
 }
 
-# Widen a gate contact's metal 1 to the least area and to hold a via
-proc gatepad {x y} {
-    centred $x $y 0.36 0.26
-    paint m1
+proc stack3 {x y} {
+    via1 $x $y
+    via2 $x $y
+    via3 $x $y
 }
 
 # Run the kit's own parameter check on a device
@@ -65,9 +87,18 @@ proc checked {kind requested} {
     return $parameters
 }
 
-# Place a generated device with its centre at x, y
+# Place a generated device with the centre of its channel at x, y. The
+# generator centres the whole cell, so a device with gate contacts at one end
+# only sits off centre, by 0.18 um for a PMOS (its n-well) and 0.155 um for an NMOS.
 proc device {kind name x y orient args} {
     global generated
+    set shift [expr {[string match pfet* $kind] ? 0.18 : 0.155}]
+    if {[dict exists $args botc] && ![dict get $args botc]} {
+        set y [expr {$y + $shift}]
+    }
+    if {[dict exists $args topc] && ![dict get $args topc]} {
+        set y [expr {$y - $shift}]
+    }
     set key [list $kind {*}$args]
     if {![info exists generated($key)]} {
         set generated($key) [magic::gencell_makecell sky130::sky130_fd_pr__$kind {*}[checked $kind $args]]
@@ -86,6 +117,19 @@ proc tap {diffusion contact x1 y1 x2 y2} {
     rect m1 [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
 }
 
+# Join the gate fingers of a device at one end with a poly bar, and widen
+# the generator's gate contact along it on li and metal 1
+proc gatebar {x y half} {
+    rect poly [expr {$x - $half}] [expr {$y - 0.165}] [expr {$x + $half}] [expr {$y + 0.165}]
+    rect li [expr {$x - $half}] [expr {$y - 0.085}] [expr {$x + $half}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - $half + 0.02}] [expr {$y - 0.115}] [expr {$x + $half - 0.02}] [expr {$y + 0.115}]
+}
+
+# Widen an unused gate contact's metal 1 to the least area, away from its device
+proc padfill {x y1 y2} {
+    rect m1 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
+}
+
 proc pin {name layer x y} {
     centred $x $y 0.2 0.2
     label $name c $layer
@@ -95,291 +139,358 @@ proc pin {name layer x y} {
 cellname create sense_core
 load sense_core
 
-# Substrate taps along both sides and the bottom
+# Cell outline, one slice pitch wide
+set half 4.1
+set top 63.0
+
+# Tracks that run the height of the cell: VDD on metal 4 along both edges
+both m4 3.05 0.0 3.95 $top
+
+# Substrate taps, which are also the VSS rails
 puts "sense_core: rails"
-tap psd psc 4.85 0.2 5.35 56.3
-tap psd psc -5.35 0.2 -4.85 56.3
-tap psd psc -5.35 0.2 5.35 0.7
-rect m2 -5.4 0.2 5.4 0.7
-foreach x {-4.6 -3.0 -1.5 0.0 1.5 3.0 4.6} {
-    via1 $x 0.45
+foreach y {13.8 19.9 30.0 39.8} {
+    tap psd psc -3.9 $y 3.9 [expr {$y + 0.5}]
 }
 
-# VDD on metal 3 along both sides
-both m3 3.9 6.8 4.5 62.35
-
-# Preamp tail source M3, reservoir M5 and switch M4 on the axis
-puts "sense_core: tail"
-device nfet_01v8_lvt tail 0 2.5 0 w 2 l 0.15 nf 4 guard 0
-device nfet_01v8 reservoir 0 5.7 0 w 2 l 1 nf 1 guard 0
-device nfet_01v8 switch 0 8.9 0 w 2 l 0.15 nf 2 guard 0
-
-# Join the gate contacts, which the generator alternates top and bottom below L = 0.26
-rect poly -0.885 3.61 0.885 3.94
-rect poly -0.405 10.01 0.405 10.34
-foreach {x y} {0.72 3.775 -0.72 1.225 0.24 1.225 -0.24 7.625} {
-    gatepad $x $y
-}
-
-# Tail sources down to the rail
-foreach x {-0.96 0.0 0.96} {
-    via1 $x 1.95
-    rect m2 [expr {$x - 0.13}] 0.45 [expr {$x + 0.13}] 1.95
-}
-
-# TD from the tail to the reservoir and the switch
-both m2 0.35 3.05 0.61 8.4
-foreach x {-0.48 0.48} {
-    via1 $x 3.05
-    via1 $x 8.4
-}
-via1 -0.645 5.7
-via1 0.645 5.7
-rect m2 -0.61 5.57 0.61 5.83
-
-# CS up through both rows of the pair
-stack 0.0 9.2
-rect m3 -0.2 9.2 0.2 26.8
-
-# BIAS to the left edge
-rect m1 -1.73 3.66 -0.095 3.89
-via1 -1.6 3.775
-rect m2 -5.6 3.645 -1.6 3.905
-
-# Reservoir gate to VDD
-rect m1 -4.2 6.86 -0.48 7.09
-stack -4.2 6.975
-
-# ENB inverter M7, M8 and the TD discharge M6 beside the tail
-puts "sense_core: ENB inverter"
-device nfet_01v8 inverter_n 2.4 2.2 0 w 0.42 l 0.15 nf 1 guard 0
-device nfet_01v8 discharge 2.4 5.0 0 w 1 l 0.15 nf 1 guard 0
-device pfet_01v8 inverter_p 2.4 8.5 0 w 0.84 l 0.15 nf 1 guard 0
-rect nwell 1.85 7.55 3.95 9.6
-tap nsd nsc 3.15 7.95 3.65 9.05
-gatepad 2.4 1.67
-gatepad 2.4 5.82
-
-# TD to the discharge
-rect m1 0.53 4.85 2.295 5.15
-
-# ENB from the inverter to the discharge gate
-rect m2 1.57 2.07 1.83 8.63
-via1 2.18 2.2
-rect m2 1.57 2.07 2.18 2.33
-gatepad 2.4 4.18
-via1 2.4 4.18
-rect m2 1.57 4.05 2.4 4.31
-via1 2.18 8.5
-rect m2 1.57 8.37 2.18 8.63
-
-# Inverter and discharge sources to the rails
-rect m1 2.505 2.07 4.9 2.33
-rect m1 2.505 4.87 4.9 5.13
-rect m1 2.505 8.37 4.2 8.63
-stack 4.2 8.5
-
-# EN from the switch to the inverter and the right edge
-rect m1 0.095 10.06 3.13 10.29
-rect m1 2.255 9.08 2.545 10.29
-via1 3.0 10.175
-rect m2 3.0 10.045 5.6 10.305
-gatepad 2.4 7.76
-stack 2.4 7.76
-gatepad 2.4 2.73
-stack 2.4 2.73
-rect m3 2.2 2.73 2.6 7.76
-
-# Input pair, rows D A B B A D and D B A A B D, A = M1 (INP) and B = M2 (INN)
-puts "sense_core: input pair"
-set strips {-1.18 -0.59 0.0 0.59 1.18}
-set track(PN) 1.9
-set track(CS) 0.0
-set track(PO) -1.9
-foreach {row y nets extents} {
-    1 21.7 {PN CS PO CS PN} {-1.31 3.2 -0.72 0.72 -3.2 0.13}
-    2 14.3 {PO CS PN CS PO} {-0.13 3.2 -0.72 0.72 -3.2 1.31}
-} {
-    device nfet_01v8_lvt pair$row 0 $y 0 w 6 l 0.3 nf 4 guard 0
-    device nfet_01v8_lvt dummy${row}_left -2.035 $y 0 w 6 l 0.3 nf 1 guard 0
-    device nfet_01v8_lvt dummy${row}_right 2.035 $y 0 w 6 l 0.3 nf 1 guard 0
-    foreach x {-0.885 -0.295 0.295 0.885} {
-        gatepad $x [expr {$y + 3.275}]
-        gatepad $x [expr {$y - 3.275}]
-    }
-
-    # Tie each dummy's gate, source and drain to VSS
-    both m1 1.625 [expr {$y - 3.39}] 2.445 [expr {$y + 3.39}]
-    both m1 2.445 [expr {$y - 0.3}] 4.9 [expr {$y + 0.3}]
-
-    # Drain and source tracks across the row
-    foreach net {PN CS PO} {x1 x2} $extents {
-        set middle [expr {$y + $track($net)}]
-        rect m2 $x1 [expr {$middle - 0.2}] $x2 [expr {$middle + 0.2}]
-    }
-    foreach x $strips net $nets {
-        via1 $x [expr {$y + $track($net)}]
+# VSS on metal 3 from the latch up to the pair
+both m3 2.6 13.8 2.9 30.5
+foreach y {14.05 20.15 30.25} {
+    foreach x {-2.75 2.75} {
+        stack $x $y
     }
 }
-
-# Gate lines, each row's A fingers on one side and its B fingers on the other
-foreach {x1 y x2 fingers riser} {
-    -5.6 24.975 1.065 {-0.885 0.885} -1.6
-    -0.475 18.425 1.8 {-0.295 0.295} 1.6
-    -1.8 17.575 0.475 {-0.295 0.295} -1.6
-    -1.065 11.025 5.6 {-0.885 0.885} 1.6
-} {
-    rect m2 $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
-    foreach x $fingers {
-        gatepad $x $y
-        via1 $x $y
-    }
-    via2 $riser $y
-}
-rect m3 -1.8 17.575 -1.4 24.975
-rect m3 1.4 11.025 1.8 18.425
-
-# CS, PO and PN risers. PN also runs down past the lower row and CS up past the
-# upper one, so that both outputs cross the same lines.
-via2 0.0 21.7
-via2 0.0 14.3
-via2 -3.0 19.8
-via2 -3.0 12.4
-via2 3.0 23.6
-via2 3.0 16.2
-both m3 2.8 10.75 3.2 48.925
-
-# R_D pair between dummy units, R2 (PO) left and R1 (PN) right of the axis.
-# Keep each load one unit, in the row D A B D. Series halves in A B B A would
-# cancel a gradient across the 1.89 um pitch, which is negligible, but each load
-# would gain two heads, 0.25 kohm whose mismatch is larger than that gradient's.
-# Shortening the bodies to take the 0.25 kohm back would break the schematic's L.
-puts "sense_core: loads"
-device res_high_po_1p41 loads 0 37.0 0 w 1.41 l 17.8 nx 4 guard 0
-via2 -3.0 27.1
-via2 3.0 27.1
-both m2 0.945 26.97 3.0 27.23
-via1 -0.945 27.1
-via1 0.945 27.1
-
-# Dummy units to VSS at both ends
-both m1 3.3 26.6 4.9 27.6
-both m1 3.3 46.4 4.9 47.4
-
-# Load heads to VDD
-rect m2 -4.2 46.77 4.2 47.03
-via1 -0.945 46.9
-via1 0.945 46.9
-via2 -4.2 46.9
-via2 4.2 46.9
 
 # StrongARM latch, the right half a mirror image of the left. Input pair M1, M2,
 # cross pairs M3, M4 and M5, M6, resets M7, M8 on the outputs and M9, M10 on X, Y
 puts "sense_core: latch"
+rect nwell -$half 0.0 $half 3.4
+tap nsd nsc -3.9 0.2 3.9 0.7
 foreach {side orient sign} {left 0 -1 right h 1} {
-    device nfet_01v8_lvt pair_$side [expr {2.0 * $sign}] 51.2 $orient w 4 l 0.25 nf 2 guard 0
-    device nfet_01v8_lvt cross_n_$side [expr {2.0 * $sign}] 55.8 $orient w 2.5 l 0.15 nf 2 guard 0
-    device pfet_01v8 cross_p_$side [expr {2.0 * $sign}] 60.12 $orient w 2 l 0.15 nf 1 guard 0 topc 0
-    device pfet_01v8 reset_out_$side [expr {3.35 * $sign}] 60.12 $orient w 0.42 l 0.15 nf 1 guard 0 topc 0
-    device pfet_01v8 reset_mid_$side [expr {0.75 * $sign}] 60.12 $orient w 0.42 l 0.15 nf 1 guard 0 topc 0
-    gatepad [expr {1.73 * $sign}] 53.475
-    gatepad [expr {2.24 * $sign}] 54.275
+    device pfet_01v8 reset_out_$side [expr {3.35 * $sign}] 2.1 $orient w 0.42 l 0.15 nf 1 guard 0 botc 0
+    device pfet_01v8 cross_p_$side [expr {2.0 * $sign}] 2.1 $orient w 2 l 0.15 nf 1 guard 0 botc 0
+    device pfet_01v8 reset_mid_$side [expr {0.75 * $sign}] 2.1 $orient w 0.42 l 0.15 nf 1 guard 0 botc 0
+    device nfet_01v8_lvt cross_n_$side [expr {2.0 * $sign}] 6.5 $orient w 2.5 l 0.15 nf 2 guard 0
+    device nfet_01v8_lvt pair_$side [expr {2.0 * $sign}] 11.0 $orient w 4 l 0.25 nf 2 guard 0
+}
+device nfet_01v8 clocked_tail 0 11.0 0 w 2 l 0.15 nf 2 guard 0
+
+# PMOS sources down to the VDD rail, and the rail up to metal 4
+both m1 3.455 0.5 3.685 1.9
+both m1 1.665 0.5 1.895 1.1
+both m1 0.415 0.5 0.645 1.9
+foreach x {-3.45 3.45} {
+    stack3 $x 0.45
 }
 
-# Clocked tail M0 on the axis
-device nfet_01v8 clocked_tail 0 51.2 0 w 2 l 0.15 nf 2 guard 0
-
-# Join the gate contacts of the two-finger devices. The clocked tail gets bars
-# at both ends, which keeps it symmetric about the axis.
-both poly 1.565 48.76 2.435 49.09
-both poly 1.595 57.16 2.405 57.49
-foreach y {49.925 52.475} {
-    rect poly -0.405 [expr {$y - 0.165}] 0.405 [expr {$y + 0.165}]
-    rect li -0.405 [expr {$y - 0.085}] 0.405 [expr {$y + 0.085}]
-    rect m1 -0.385 [expr {$y - 0.115}] 0.385 [expr {$y + 0.115}]
+# CLK to the resets on metal 2
+rect m2 -3.48 2.5 3.48 2.76
+foreach x {-3.35 -0.75 0.75 3.35} {
+    via1 $x 2.63
+}
+foreach y {3.55 4.95} {
+    rect m2 -3.59 [expr {$y - 0.13}] 3.59 [expr {$y + 0.13}]
+    foreach x {-3.45 3.45} {
+        via2 $x $y
+        via3 $x $y
+    }
 }
 
-# PO and PN to the latch inputs
-stack -3.0 48.925
-stack 3.0 48.925
-both m1 2.27 48.795 3.0 49.055
-
-# T from the input pair to the clocked tail
-rect m2 -2.54 51.07 2.54 51.33
-foreach x {-2.54 -1.46 0.0 1.46 2.54} {
-    via1 $x 51.2
+# OUTN on the left and OUTP on the right: resets, PMOS and NMOS drains
+both m1 2.105 1.89 3.245 2.31
+both m1 2.57 1.985 2.83 5.9
+both m2 1.52 5.77 2.83 6.03
+foreach x {-2.7 -2.48 -1.52 1.52 2.48 2.7} {
+    via1 $x 5.9
 }
 
-# Clocked tail sources to the side rails
-rect m2 -5.1 50.47 5.1 50.73
-foreach x {-5.1 -0.48 0.48 5.1} {
-    via1 $x 50.6
+# Outputs down to the bottom edge on metal 3
+foreach x {-2.7 2.7} {
+    stack $x 2.1
 }
+both m3 2.55 0.0 2.85 2.1
 
-# X and Y from the input pair to the cross pair and the resets
-both m2 1.87 52.7 2.13 55.1
-both m2 0.97 54.97 2.13 55.23
+# Cross-coupled gates, one column a side from the NMOS to the PMOS gate. The
+# two jumpers cross the axis between VDD shields, one on each side at the same
+# distance, which keeps CLK off them and loads OUTP and OUTN alike.
+both m1 1.855 3.305 2.385 5.09
+rect m2 -2.83 3.87 2.25 4.13
+via1v -2.7 4.0
+via1 2.12 4.0
+rect m2 -2.25 4.37 2.83 4.63
+via1v 2.7 4.5
+via1 -2.12 4.5
+both poly 1.595 4.81 2.405 5.14
+
+# X and Y from the input pair to the cross pair and on to the resets
+both m2 1.87 7.1 2.13 10.0
+both m2 0.84 6.97 2.13 7.23
 foreach x {-2.0 2.0} {
-    via1 $x 52.7
-    via1 $x 55.1
+    via1 $x 7.1
+    via1 $x 10.0
 }
 foreach x {-0.97 0.97} {
-    via2 $x 55.1
-    stack $x 60.3
+    via2 $x 7.1
+    stack $x 2.1
 }
-both m3 0.77 55.1 1.17 60.3
+both m3 0.82 2.1 1.12 7.1
 
-# OUTN on the left and OUTP on the right
-both m2 1.52 56.17 2.48 56.43
-foreach x {-2.48 -1.52 1.52 2.48} {
-    via1 $x 56.3
+# T from the input pair to the clocked tail
+rect m2 -2.54 11.47 2.54 11.73
+foreach x {-2.54 -1.46 0.0 1.46 2.54} {
+    via1 $x 11.6
 }
-both m1 2.52 56.3 2.78 60.43
-both m1 2.22 60.17 3.13 60.43
 
-# Cross-coupled gates, each output crossing the axis once on metal 2
-both m1 1.72 57.325 2.15 59.14
-gatepad -1.76 57.325
-gatepad 1.76 57.325
-rect m2 -2.65 57.87 1.9 58.13
-via1 -2.65 58.0
-via1 1.9 58.0
-rect m2 -1.9 58.47 2.65 58.73
-via1 -1.9 58.6
-via1 2.65 58.6
-
-# CLK to the resets and the clocked tail
-rect m2 -3.35 59.64 3.35 59.9
-foreach x {-3.35 -0.75 0.75 3.35} {
-    gatepad $x 59.77
-    via1 $x 59.77
+# Clocked tail sources up to the VSS rail
+both m2 0.35 10.27 1.13 10.53
+foreach x {-1.0 -0.48 0.48 1.0} {
+    via1 $x 10.4
 }
-via2 0.0 59.77
-stack 0.0 52.475
-rect m3 -0.2 52.475 0.2 59.77
+both m1 0.885 10.27 1.115 13.9
 
-# N-well and VDD rail over the latch PMOS
-rect nwell -4.4 57.4 4.4 62.9
-tap nsd nsc -4.0 62.1 4.0 62.6
-rect m1 -4.5 62.14 4.5 62.56
-both m1 0.415 60.3 0.645 62.3
-both m1 1.665 61.3 1.895 62.3
-both m1 3.455 60.3 3.685 62.3
-stack -4.2 62.35
-stack 4.2 62.35
+# Gate bars of the input pair and the clocked tail. The tail gets a bar at its
+# unused end too, so that its gate is symmetric about the axis.
+both poly 1.565 13.11 2.435 13.44
+gatebar 0.0 9.725 0.405
+gatebar 0.0 12.275 0.405
 
-# Ports, and the preamp outputs for probing
-pin INP m2 -5.4 24.975
-pin INN m2 5.4 11.025
-pin EN m2 5.4 10.175
-pin BIAS m2 -5.4 3.775
-pin CLK m2 -1.5 59.77
-pin OUTP m1 2.65 57.6
-pin OUTN m1 -2.65 57.6
-pin VDD m1 0.0 62.35
-pin VSS m2 0.0 0.45
-pin PO m3 -3.0 30.0
-pin PN m3 3.0 30.0
+# Unused gate contacts at the far ends of the cross pair and the input pair
+foreach {x y1 y2} {1.76 7.91 8.21 2.27 8.54 8.84} {
+    padfill -$x $y1 $y2
+    padfill $x $y1 $y2
+}
+
+# CLK up the axis from the bottom edge
+rect m3 -0.15 0.0 0.15 9.725
+via2 0.0 2.63
+stack 0.0 9.725
+
+# Preamp tail: the enable inverter M8, M7, the reservoir M5, the discharge M6,
+# the tail source M3 and its switch M4, all on the axis
+puts "sense_core: tail"
+device nfet_01v8 inverter_n 0 15.3 0 w 0.42 l 0.15 nf 1 guard 0 botc 0
+rect poly -0.075 15.6 0.075 16.3
+device pfet_01v8 inverter_p 0 16.77 0 w 0.84 l 0.15 nf 1 guard 0 topc 0 botc 0
+device nfet_01v8 discharge 0 19.1 0 w 1 l 0.15 nf 1 guard 0 topc 0
+device nfet_01v8 reservoir 0 22.2 0 w 2 l 1 nf 1 guard 0 topc 0
+device nfet_01v8_lvt tail 0 25.0 0 w 2 l 0.15 nf 4 guard 0
+device nfet_01v8 switch 0 28.2 0 w 2 l 0.15 nf 2 guard 0
+
+# N-well island of the inverter, tied to VDD
+rect nwell -0.8 15.85 0.8 18.2
+tap nsd nsc -0.5 17.5 0.5 18.0
+rect m2 -3.59 17.62 3.59 17.88
+foreach x {-0.3 0.3} {
+    via1 $x 17.75
+}
+
+# Reservoir gate to VDD
+rect m2 -3.59 20.795 3.59 21.055
+via1 0.0 20.925
+foreach y {17.75 20.925} {
+    foreach x {-3.45 3.45} {
+        via2 $x $y
+        via3 $x $y
+    }
+}
+
+# Inverter sources to the rails
+rect m1 -0.335 14.2 -0.105 15.3
+rect m1 -0.335 16.77 -0.105 17.6
+
+# EN down the axis on metal 4 to the inverter and the switch
+rect m4 -0.2 0.0 0.2 26.925
+foreach y {15.83 26.925} {
+    stack3 0.0 $y
+}
+gatebar 0.0 26.925 0.405
+
+# ENB from the inverter drains up to the discharge gate, and TD from the
+# discharge up to the switch, each on metal 3 along both sides of the axis so
+# that PO and PN see them alike
+foreach y {15.3 16.77} {
+    via1 0.22 $y
+    rect m2 -0.89 [expr {$y - 0.13}] 0.89 [expr {$y + 0.13}]
+}
+both m3 0.6 15.3 0.9 18.325
+foreach x {-0.75 0.75} {
+    foreach y {15.3 16.77} {
+        via2 $x $y
+    }
+    stack $x 18.325
+}
+rect m1 -0.75 18.21 0.75 18.44
+
+# Discharge source to the rail above it
+rect m1 0.105 19.1 0.335 20.0
+
+both m3 0.6 19.1 0.9 27.7
+foreach {y strips} {19.1 {-0.22} 22.2 {-0.645 0.645} 25.5 {-0.48 0.48} 27.7 {-0.48 0.48}} {
+    foreach x $strips {
+        via1 $x $y
+    }
+    rect m2 -0.89 [expr {$y - 0.13}] 0.89 [expr {$y + 0.13}]
+    via2 -0.75 $y
+    via2 0.75 $y
+}
+
+# Tail sources to the rail below
+rect m2 -1.58 24.32 1.58 24.68
+foreach x {-1.4 -0.96 0.0 0.96 1.4} {
+    via1v $x 24.5
+}
+both m1 1.285 20.2 1.515 24.6
+
+# BIAS up both edges on metal 2 from the bottom edge to the tail gates
+both m2 3.75 0.0 3.95 23.855
+both m2 0.62 23.595 3.95 23.855
+foreach x {-0.75 0.75} {
+    via1 $x 23.725
+}
+gatebar 0.0 23.725 0.885
+
+# Unused gate contacts at the top of the tail, and a bar on the switch that
+# keeps EN symmetric below the input pair
+foreach x {-0.24 0.72} {
+    padfill $x 26.16 26.46
+}
+gatebar 0.0 29.475 0.405
+
+# CS from the switch drain up the axis
+stack 0.0 28.7
+
+# Input pair as a cross quad of four-finger halves, with a dummy at each end of
+# each row. A = M1 (INP, drains to PN) and B = M2 (INN, drains to PO) sit B A in
+# the upper row and A B in the lower, so each pair shares the centre of the array.
+puts "sense_core: input pair"
+set lower 32.7
+set upper 37.7
+foreach {row y source} [list lower $lower [expr {$lower + 0.9}] upper $upper $upper] {
+    device nfet_01v8_lvt pair_$row 0 $y 0 w 3 l 0.3 nf 8 guard 0
+    device nfet_01v8_lvt dummy_${row}_left -3.215 $y 0 w 3 l 0.3 nf 1 guard 0
+    device nfet_01v8_lvt dummy_${row}_right 3.215 $y 0 w 3 l 0.3 nf 1 guard 0
+
+    # Gate contacts of each half joined at both ends
+    foreach end {-1.775 1.775} {
+        both m1 0.15 [expr {$y + $end - 0.115}] 2.21 [expr {$y + $end + 0.115}]
+    }
+
+    # Common source track
+    rect m2 -2.49 [expr {$source - 0.13}] 2.49 [expr {$source + 0.13}]
+    foreach x {-2.36 -1.18 0.0 1.18 2.36} {
+        via1 $x $source
+    }
+    via2 0.0 $source
+}
+
+# Dummies tied to VSS, one metal 1 column a side from rail to rail
+both m1 2.805 30.2 3.625 40.1
+
+# Drains: PO left and PN right in the upper row. In the lower row each drain
+# track runs across the other half to its own riser, and both run between
+# source tracks. A drain track left next to a row's gate contacts or to the
+# gate crossing picked up 0.07 fF more from one input than its mirror did.
+set drain [expr {$upper + 0.9}]
+both m2 0.46 [expr {$drain - 0.13}] 2.03 [expr {$drain + 0.13}]
+foreach x {-1.77 -0.59 0.59 1.77} {
+    via1 $x $drain
+}
+foreach {net y from to strips riser} [list \
+    PN [expr {$lower + 0.3}] -1.9 2.03 {-1.77 -0.59} 1.9 \
+    PO [expr {$lower - 0.3}] -2.03 1.9 {0.59 1.77} -1.9] {
+    rect m2 $from [expr {$y - 0.13}] $to [expr {$y + 0.13}]
+    foreach x $strips {
+        via1 $x $y
+    }
+    via2 $riser $y
+}
+foreach x {-1.9 1.9} {
+    via2 $x $drain
+}
+
+# Second source track of the lower row
+set source [expr {$lower - 0.9}]
+rect m2 -2.49 [expr {$source - 0.13}] 2.49 [expr {$source + 0.13}]
+foreach x {-2.36 -1.18 0.0 1.18 2.36} {
+    via1 $x $source
+}
+
+# Gates across the axis between the rows, INP above INN. Each crossing runs on
+# metal 2 with metal 1 down to its gate contacts, so both nets use the same layers.
+set middle [expr {($lower + $upper) / 2.0}]
+foreach {net y x1 x2} [list INP [expr {$middle + 0.3}] 1.05 -0.45 INN [expr {$middle - 0.3}] -1.05 0.45] {
+    set from [expr {$upper - 1.775}]
+    set to [expr {$lower + 1.775}]
+    rect m1 [expr {$x1 - 0.115}] $y [expr {$x1 + 0.115}] $from
+    rect m1 [expr {$x2 - 0.115}] $to [expr {$x2 + 0.115}] $y
+    rect m2 [expr {min($x1, $x2) - 0.13}] [expr {$y - 0.13}] [expr {max($x1, $x2) + 0.13}] [expr {$y + 0.13}]
+    via1 $x1 $y
+    via1 $x2 $y
+}
+
+# CS riser from the upper row down to the switch
+rect m3 -0.15 28.7 0.15 $upper
+
+# PO and PN risers from the loads down to the latch inputs
+both m3 1.75 13.275 2.05 41.9
+foreach x {-1.9 1.9} {
+    via2 $x 13.275
+}
+foreach x {-1.73 1.73} {
+    via1 $x 13.275
+}
+both m2 1.6 13.145 2.04 13.405
+
+# R_D pair between dummy units, R2 (PO) left and R1 (PN) right of the axis
+puts "sense_core: loads"
+set loads 51.8
+device res_high_po_1p41 loads 0 $loads 0 w 1.41 l 17.8 nx 4 guard 0
+
+# PO and PN from the load heads to their risers
+both m2 0.815 41.77 2.03 42.03
+foreach x {-1.9 1.9} {
+    via2 $x 41.9
+}
+foreach x {-0.945 0.945} {
+    via1 $x 41.9
+}
+
+# Dummy units to VSS at both heads, down to the rail above the pair
+both m1 2.18 40.1 3.49 42.9
+both m1 3.2 42.9 3.49 60.7
+
+# Load heads to VDD
+rect m2 -3.59 61.57 3.59 61.83
+foreach x {-0.945 0.945} {
+    via1 $x 61.7
+}
+foreach x {-3.45 3.45} {
+    via2 $x 61.7
+    via3 $x 61.7
+}
+
+# SL and SLB in from the top edge on metal 3, INN left and INP right, down to
+# the upper row's gates
+set gates [expr {$upper + 1.775}]
+both m3 2.4 $gates 2.7 $top
+foreach {x1 x2} {-2.55 -1.2 2.55 1.2} {
+    via2 $x1 $gates
+    via1 $x2 $gates
+}
+both m2 1.07 [expr {$gates - 0.14}] 2.69 [expr {$gates + 0.14}]
+
+# Ports, and the preamp outputs for probing. SL and SLB enter at the top edge,
+# everything else at the bottom edge.
+pin INP m3 2.55 62.8
+pin INN m3 -2.55 62.8
+pin EN m4 0.0 0.2
+pin CLK m3 0.0 0.2
+pin BIAS m2 -3.85 0.2
+pin OUTP m3 2.7 0.2
+pin OUTN m3 -2.7 0.2
+pin VDD m1 0.0 0.45
+pin VSS m1 0.0 14.05
+pin PO m3 -1.9 20.0
+pin PN m3 1.9 20.0
 
 # Write the GDS before the DRC check. A GDS written after loading the DRC style
 # lost the RPM and PSDM layers of the loads.

@@ -79,12 +79,12 @@ module column_ctrl (
 
     // Phase clocks
     // The access phase opens one tap after clk falls, once the held command
-    // has settled, and shuts as clk rises. The write window opens two taps
-    // after clk falls and shuts one tap after clk rises, after WL. Precharge
-    // starts two taps after clk rises and stops as clk falls, and reset holds
-    // it on.
+    // has settled, and shuts as clk rises. The write window opens with it, so
+    // that WE and WSEL lead the word-line strobe, and shuts one tap after clk
+    // rises, after WL. Precharge starts two taps after clk rises and stops as
+    // clk falls, and reset holds it on.
     sky130_fd_sc_hd__nor2_8  u_access    (.A(clk),         .B(clk_delay1), .Y(access));
-    sky130_fd_sc_hd__nor2_2  u_window    (.A(clk_delay1),  .B(clk_delay2), .Y(window));
+    sky130_fd_sc_hd__inv_2   u_window    (.A(clk_delay1),  .Y(window));
     sky130_fd_sc_hd__nand2_1 u_precharge (.A(clk),         .B(clk_delay2), .Y(precharge_n));
     sky130_fd_sc_hd__nand2_2 u_pre       (.A(precharge_n), .B(rst_n),      .Y(pre));
 

@@ -12,8 +12,8 @@ from assaysense import stimulus  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--t-ws-ns", type=float, default=0.35,
-                        help="WL pin to SAE pin at 50 %%, in ns (default 0.35)")
+    parser.add_argument("--t-ws-ns", type=float, default=stimulus.T_WS * 1e9,
+                        help="WL pin to SAE pin at 50 %%, in ns (default %(default)g)")
     parser.add_argument("--out", default="benches", help="folder for the decks")
     parser.add_argument("--column", default="netlist/column.spice",
                         help="column netlist that the decks include")

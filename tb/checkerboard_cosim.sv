@@ -10,15 +10,15 @@ module checkerboard_cosim (
   localparam real PERIOD = 10.0;
   localparam real RESET_RELEASE = 2.0;
   localparam real COMMAND_SETUP = 2.5;
-  localparam real WL_GAP = 2.5;
-  localparam real T_WS = 0.35;
+  localparam real WL_GAP = 2.7;
+  localparam real T_WS = 0.2;
   localparam real SAE_LEAD = 0.016;
   localparam real SAE_WIDTH = 1.0;
-  localparam real READ_WL_WIDTH = 1.5;
+  localparam real WL_AFTER_SAE = 0.2;
   localparam real WRITE_WL_HOLD = 0.5;
-  localparam real SETTLE = 0.1;
 
   localparam real SAE_RISE = WL_GAP + T_WS - SAE_LEAD;
+  localparam real READ_WL_WIDTH = T_WS + WL_AFTER_SAE;
 
   logic        clk = 1'b1;
   logic        rst_n = 1'b1;
@@ -54,10 +54,10 @@ module checkerboard_cosim (
   assign outputs = {~{pre, wl_b, rsel, we_b, wsel_b, din_b, sae_b}, q,
                     $isunknown({pre, wl_b, rsel, we_b, wsel_b, din_b, sae_b, q})};
 
-  // Hand the vector over SETTLE after its last change, so that changes
-  // closer than that leave as one. d_cosim can drop or undo one of two output
-  // changes a few ps apart, as a decode glitch of rsel did at ss_cold.
-  assign #(SETTLE) drive = outputs;
+  // Hand every output over as it changes, with no filter, so that each edge
+  // and glitch of the logic reaches the column. d_cosim adds the same delay
+  // to every bit.
+  assign drive = outputs;
 
 `ifdef SDF_TT
   // Annotate the delays of the kit's Liberty corner nearest the supply, once

@@ -8,11 +8,11 @@ module column_ctrl_tb;
     localparam real PERIOD = 10.0;
 
     // Strobes from outside, as in the flow's constraints. The word-line strobe
-    // rises after the access phase opens at the slow corner, and SAE's t_WS
-    // after it.
+    // rises after the access phase opens at the slow corner, SAE t_WS after
+    // it, and the word line ends 0.2 ns after SAE.
     localparam real WL_GAP = 2.7;
-    localparam real WL_WIDTH = 1.5;
-    localparam real T_WS = 0.35;
+    localparam real WL_WIDTH = 0.4;
+    localparam real T_WS = 0.2;
     localparam real SAE_WIDTH = 1.0;
 
     // Commands change this long after clk rises, inside the constraints' window

@@ -98,8 +98,26 @@ def test_access_known_delays(tmp_path, monkeypatch, capsys, read0, read1):
     assert figures["t_wl_dout_read0_ns"] == pytest.approx(read0, abs=1e-6)
     assert figures["t_wl_dout_read1_ns"] == pytest.approx(read1, abs=1e-6)
     assert figures["t_wl_dout_ns"] == pytest.approx(0.8, abs=1e-6)
-    assert figures["t_ws_ns"] == pytest.approx(0.35, abs=1e-6)
+    assert figures["t_ws_ns"] == pytest.approx(stimulus.T_WS * 1e9, abs=1e-6)
     assert figures["cpu_s"] == 12.5
+
+
+@pytest.mark.parametrize("first_ns", [0.9, 0.5])
+def test_access_counts_the_first_read(tmp_path, monkeypatch, capsys, first_ns):
+    bench = stimulus.BENCHES["access"]
+    signals = access_signals(bench, 0.6)
+    # The first read after power-up, a 0, is slower or faster than the others
+    first = Signal(VDD)
+    first.step(WORD_LINE_RISE + 50 * PS + first_ns * NS, 0.0)
+    later = signals["v(dout)"]
+    signals["v(dout)"] = first
+    first.points += [point for point in later.points[3:]]
+    write_case(tmp_path, bench, signals)
+    status, figures, _ = run_post(tmp_path, monkeypatch, "access", capsys)
+    assert status == 0
+    assert figures["t_wl_dout_read0_ns"] == pytest.approx(max(first_ns, 0.6), abs=1e-6)
+    assert figures["t_wl_dout_read1_ns"] == pytest.approx(0.6, abs=1e-6)
+    assert figures["t_wl_dout_ns"] == pytest.approx(max(first_ns, 0.6), abs=1e-6)
 
 
 def test_access_wrong_read_fails(tmp_path, monkeypatch, capsys):
@@ -156,14 +174,33 @@ def test_energy_known_charge(tmp_path, monkeypatch, capsys, charge1, charge0):
             drain.step(start, -0.05 * picocoulombs * 1e-3)
             drain.step(start + 1 * NS, 0.0)
         signals[name] = drain
+
+    # Push 0.02 pC into PRE_B and 0.01 pC into SAE in each cycle, and draw
+    # charge back out of both, which their drivers sink and which must not count
+    for name in stimulus.PIN_CURRENTS:
+        signals[name] = Signal(0.0)
+    for name, picocoulombs in (("i(vpin_pre_b)", 0.02), ("i(vpin_sae)", 0.01)):
+        pin = Signal(0.0)
+        for index in range(3):
+            start = index * PERIOD + 5.2 * NS
+            pin.step(start, picocoulombs * 1e-3)
+            pin.step(start + 1 * NS, -picocoulombs * 1e-3)
+            pin.step(start + 2 * NS, 0.0)
+        signals[name] = pin
     write_case(tmp_path, bench, signals)
 
     status, figures, _ = run_post(tmp_path, monkeypatch, "energy", capsys)
     assert status == 0
     leak_pc = leak * PERIOD * 1e12
-    assert figures["e_read1_pj"] == pytest.approx(VDD * (charge1 + leak_pc), rel=1e-3)
-    assert figures["e_read0_pj"] == pytest.approx(VDD * (charge0 + leak_pc), rel=1e-3)
-    assert figures["e_read_pj"] == pytest.approx(VDD * (0.40 + leak_pc), rel=1e-3)
+    pins_pc = 0.03
+    assert figures["e_supply_read1_pj"] == pytest.approx(VDD * (charge1 + leak_pc), rel=1e-3)
+    assert figures["e_pins_read1_pj"] == pytest.approx(VDD * pins_pc, rel=1e-3)
+    assert figures["e_pin_pre_b_pj"] == pytest.approx(VDD * 0.02, rel=1e-3)
+    assert figures["e_pin_sae_pj"] == pytest.approx(VDD * 0.01, rel=1e-3)
+    assert figures["e_pin_wl_pj"] == 0
+    assert figures["e_read1_pj"] == pytest.approx(VDD * (charge1 + leak_pc + pins_pc), rel=1e-3)
+    assert figures["e_read0_pj"] == pytest.approx(VDD * (charge0 + leak_pc + pins_pc), rel=1e-3)
+    assert figures["e_read_pj"] == pytest.approx(VDD * (0.40 + leak_pc + pins_pc), rel=1e-3)
     assert figures["e_preamp_bias_read1_pj"] == pytest.approx(VDD * 0.25 * charge1, rel=1e-3)
     assert figures["e_preamp_bias_read0_pj"] == pytest.approx(VDD * 0.25 * charge0, rel=1e-3)
     assert figures["e_preamp_bias_pj"] == pytest.approx(VDD * 0.25 * 0.40, rel=1e-3)
@@ -225,8 +262,8 @@ def test_checkerboard_clean(tmp_path, monkeypatch, capsys):
     assert figures["reads"] == 64
     assert figures["dout_margin_mv"] == pytest.approx(850, abs=0.01)
     assert figures["t_pre_wl_min_ns"] == pytest.approx(0.2, abs=1e-5)
-    assert figures["t_ws_min_ns"] == pytest.approx(0.35, abs=1e-5)
-    assert figures["t_ws_max_ns"] == pytest.approx(0.35, abs=1e-5)
+    assert figures["t_ws_min_ns"] == pytest.approx(stimulus.T_WS * 1e9, abs=1e-5)
+    assert figures["t_ws_max_ns"] == pytest.approx(stimulus.T_WS * 1e9, abs=1e-5)
     assert figures["cpu_s"] == 130.5
 
 
@@ -242,8 +279,9 @@ def test_checkerboard_counts_dout_and_q_errors(tmp_path, monkeypatch, capsys):
     assert figures["bit_errors"] == 3
     assert figures["dout_margin_mv"] == pytest.approx(-900, abs=0.01)
     assert figures["t_pre_wl_min_ns"] == pytest.approx(0.17, abs=1e-5)
-    assert figures["t_ws_min_ns"] == pytest.approx(0.27, abs=1e-5)
-    assert figures["t_ws_max_ns"] == pytest.approx(0.35, abs=1e-5)
+    # WL9's driver is 80 ps slower than the others
+    assert figures["t_ws_min_ns"] == pytest.approx(stimulus.T_WS * 1e9 - 0.08, abs=1e-5)
+    assert figures["t_ws_max_ns"] == pytest.approx(stimulus.T_WS * 1e9, abs=1e-5)
 
 
 def test_word_line_before_precharge_release_is_negative(tmp_path, monkeypatch, capsys):

@@ -30,11 +30,25 @@ def test_read_cycle_order():
     sae_fall, = edges(changes, "SAE", 0)
     assert pre_rise == pytest.approx(5 * NS)
     assert wl_rise - pre_rise == pytest.approx(0.2 * NS)
-    assert sae_rise - wl_rise == pytest.approx(0.35 * NS - timing.sae_lead)
+    assert sae_rise - wl_rise == pytest.approx(0.2 * NS - timing.sae_lead)
     assert sae_fall - sae_rise == pytest.approx(1.0 * NS)
-    assert wl_fall - wl_rise == pytest.approx(1.5 * NS)
+    assert wl_fall - wl_rise == pytest.approx(0.4 * NS)
     assert not changes["WE"] and not changes["WSEL0"] and not changes["WSEL1"]
     assert not changes["WL2"] and not changes["WL4"]
+
+
+def test_energy_deck_measures_every_pin():
+    bench = stimulus.BENCHES["energy"]
+    assert bench.pin_ammeters
+    assert set(stimulus.PIN_CURRENTS) <= set(bench.vectors)
+    assert len(stimulus.PIN_CURRENTS) == len(stimulus.CONTROLS)
+
+
+def test_access_deck_starts_dout_against_the_first_read():
+    bench = stimulus.BENCHES["access"]
+    first = stimulus.expected_reads(bench.cycles, bench.state)[0][1]
+    text = stimulus.deck(bench)
+    assert f".ic v(dout)={'0' if first else '{vdd}'}" in text.splitlines()
 
 
 def test_t_ws_follows_the_timing():
@@ -125,11 +139,16 @@ def test_deck_structure(name):
     # Every control pin is driven by an inverter on the driver supply
     for pin in stimulus.CONTROLS:
         node = pin.lower()
-        assert re.search(rf"^Xdrv_{node} in_{node} 0 0 vdrv vdrv {node} sky130_fd_sc_hd__inv_\d+$",
+        output = f"drv_{node}" if bench.pin_ammeters else node
+        assert re.search(rf"^Xdrv_{node} in_{node} 0 0 vdrv vdrv {output} sky130_fd_sc_hd__inv_\d+$",
                          text, re.MULTILINE), pin
         assert f"Rsrc_{node} src_{node} in_{node} {stimulus.SOURCE_OHMS}" in lines
+        assert (f"Vpin_{node} drv_{node} {node} 0" in lines) == bench.pin_ammeters, pin
     assert "Xload dout 0 0 vdrv vdrv dout_load sky130_fd_sc_hd__inv_4" in lines
-    assert len([line for line in lines if line.startswith(".ic ")]) == 32
+    cells = [line for line in lines if line.startswith(".ic v(xcol.")]
+    assert len(cells) == 32
+    dout = [line for line in lines if line.startswith(".ic v(dout)")]
+    assert len(dout) == int(bench.first_read_counts)
     assert f"wrdata {bench.output} {' '.join(bench.vectors)}" in lines
 
 
@@ -153,7 +172,7 @@ def test_cosim_timing_matches_the_verilog_top():
     timing = stimulus.CosimTiming()
     assert found["PERIOD"] * NS == pytest.approx(PERIOD)
     for field in ("reset_release", "command_setup", "wl_gap", "t_ws", "sae_lead", "sae_width",
-                  "read_wl_width", "write_wl_hold"):
+                  "wl_after_sae", "write_wl_hold"):
         assert found[field.upper()] * NS == pytest.approx(getattr(timing, field)), field
 
 
@@ -192,6 +211,12 @@ def test_sequence_of_the_logic_inputs():
     assert end == 40 * NS
 
 
+def test_logic_delay_exceeds_the_checkerboard_step():
+    # d_cosim posts an output on time only while ngspice's step is shorter
+    # than its delay
+    assert stimulus.CosimTiming().logic_delay > stimulus.BENCHES["checkerboard"].max_step
+
+
 def test_cosim_deck_sets_every_bridge_delay():
     text = stimulus.deck(stimulus.BENCHES["checkerboard"])
     assert ".if" not in text
@@ -201,8 +226,9 @@ def test_cosim_deck_sets_every_bridge_delay():
     for name, kind, parameters in models:
         wanted = {"d_cosim": ["delay"], "adc_bridge": ["rise_delay", "fall_delay"],
                   "dac_bridge": ["t_rise", "t_fall"]}[kind]
+        value = "200p" if kind == "d_cosim" else "100p"
         for parameter in wanted:
-            assert re.search(rf"\b{parameter}=100p\b", parameters), (name, parameter)
+            assert re.search(rf"\b{parameter}={value}\b", parameters), (name, parameter)
     assert 'sim_args=["$ROOT/build/cosim/checkerboard.vvp"]' in text
     logic = re.search(r"^Alogic \[([^]]*)\] \[([^]]*)\]", text.replace("\n+ ", " "), re.MULTILINE)
     assert logic[1].split() == ["d_dout", "d_supply_above_1v7", "d_supply_above_1v9"]

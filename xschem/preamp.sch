@@ -18,8 +18,8 @@ C {devices/lab_pin.sym} -20 -200 0 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 300 -230 0 0 {name=l4 lab=VDD}
 C {devices/lab_pin.sym} 300 -170 0 0 {name=l5 lab=OUTP}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=24 L=0.3 nf=4 mult=1 ad=3.48 pd=25.16 as=5.22 ps=37.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2 W=24 L=0.3 nf=4 mult=1 ad=3.48 pd=25.16 as=5.22 ps=37.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=24 L=0.3 nf=8 mult=1 ad=3.48 pd=26.32 as=4.35 ps=32.9 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2 W=24 L=0.3 nf=8 mult=1 ad=3.48 pd=26.32 as=4.35 ps=32.9 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {Pair 24/0.3, 7.2 um2 each: dVt 2.9 mV for the pair.
 Moderate inversion at 66 uA a side, (I/2) R_D 0.29 V at tt} 340 -40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l7 lab=OUTN}

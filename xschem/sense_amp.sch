@@ -202,7 +202,7 @@ C {sky130_fd_pr/res_high_po.sym} 2250 300 0 0 {name=R12 W=1.41 L=22.5 model=res_
 C {devices/lab_pin.sym} 2250 270 0 0 {name=l416 lab=RM}
 C {devices/lab_pin.sym} 2250 330 0 0 {name=l417 lab=RB}
 C {devices/lab_pin.sym} 2230 300 0 0 {name=l418 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2350 300 0 0 {name=M32 W=4 L=0.15 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2350 300 0 0 {name=M32 W=2 L=0.15 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2370 270 0 0 {name=l419 lab=VDD}
 C {devices/lab_pin.sym} 2330 300 0 0 {name=l420 lab=RB}
 C {devices/lab_pin.sym} 2370 330 0 0 {name=l421 lab=CLK}
@@ -212,7 +212,7 @@ C {devices/lab_pin.sym} 2370 420 0 0 {name=l423 lab=CLK}
 C {devices/lab_pin.sym} 2330 450 0 0 {name=l424 lab=RB}
 C {devices/lab_pin.sym} 2370 480 0 0 {name=l425 lab=VSS}
 C {devices/lab_pin.sym} 2370 450 0 0 {name=l426 lab=VSS}
-T {CLK driver P 4 / N 1} 2390 460 0 0 0.15 0.15 {}
+T {CLK driver P 2 / N 1, for the latch tail and four 0.42 um resets} 2390 460 0 0 0.15 0.15 {}
 C {devices/capa.sym} 2000 -300 0 0 {name=C1 value=2f m=1 lvs_ignore=open}
 C {devices/capa.sym} 2100 -300 0 0 {name=C2 value=2f m=1 lvs_ignore=open}
 C {devices/capa.sym} 2200 -300 0 0 {name=C3 value=1f m=1 lvs_ignore=open}
