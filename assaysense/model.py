@@ -15,7 +15,7 @@ import numpy as np
 from scipy.optimize import OptimizeWarning, curve_fit
 
 from . import offset, post, stimulus
-from .measure import MeasureError, cross, crossings, sample
+from .measure import MeasureError, cross, crossings, integrate, sample
 from .spice import ERROR_LINE, Session, SpiceError
 from .waveform import WaveformError, read_wrdata
 
@@ -40,18 +40,43 @@ WL_AT = TIMING.precharge + TIMING.pre_to_wl
 SPLITS_MV = (10.0, 30.0, 100.0, 300.0, 600.0)
 WARM_UP_MV = 50.0
 SPLIT_OHMS = 100
-BITLINE_CAP = offset.BITLINE_CAP
+
+# Estimated load of each bitline behind the mux in the sense deck
+BITLINE_CAP = "20f"
+
+STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # Sense path: the split is applied from just after PRE_B rises until well after SAE falls
 SPLIT_ON = TIMING.precharge + 0.05e-9
 SPLIT_OFF = 8.0e-9
 
 # Line capacitance: a probe current, this share of the cell's read current, stands
-# in for the cell from the word line time, so that the split at the strobe stays
-# near 200 mV, where the devices on the lines keep their capacitance. The
-# bitline alone, five times lighter, is timed to a drop of BITLINE_DROP_V.
+# in for the cell from the word line time. The read line is timed up to SAE,
+# before the preamp's input loads it. The bitline alone, five times lighter,
+# is timed to a drop of BITLINE_DROP_V.
 PROBE_SHARE = 0.25
 BITLINE_DROP_V = 0.3
+
+# Split at SAE: the access reads with the word line ending as SAE rises
+SPLIT_TIMING = dataclasses.replace(TIMING, wl_after_sae=0.0)
+
+# Small split: the split at SAE that each measured read must get, within
+# SMALL_TOLERANCE, in at most SMALL_RUNS runs
+SMALL_SPLIT_MV = 10.0
+SMALL_TOLERANCE = 0.02
+SMALL_RUNS = 3
+
+# Small split: the draw runs from the word line time until SAE's source
+# starts to rise, with edges of DRAW_EDGE
+DRAW_EDGE = EDGE / 2
+DRAW_START = WL_AT
+DRAW_STOP = WL_AT + TIMING.t_ws - TIMING.sae_lead - EDGE / 2 - DRAW_EDGE / 2
+
+# Offset: the model takes only the flip point, the middle of the window in
+# which the latch still resolves as SAE ends. On the nominal path at ss_cold
+# a read still resolved 0.7 mV from the flip point, beyond what the offset
+# bench accepts for a sample, so the model accepts up to this.
+FLIP_WINDOW_V = 5e-3
 
 # Write: in the second cycle the bitline is pulled low this long before WL rises
 WRITE_LEAD = 0.8e-9
@@ -62,13 +87,21 @@ TRIP_RAMP = (1e-9, 41e-9)
 # Cell: the read current is averaged over this window after WL rises
 CURRENT_WINDOW = (1e-9, 2e-9)
 
+# Cell: a word line pulse through the column's driver, as wide as in the split
+# run, and the window over which its charge is taken, in which the charge that
+# the word line couples in and out cancels
+PULSE_AT = 2e-9
+PULSE_WINDOW = (1.5e-9, 4e-9)
+
 # The model's parameters, in the order printed and passed as plusargs
-PARAMETERS = ("vdd_v", "i_cell_ua", "c_bl_ff", "c_sl_ff", "a_pre", "tau_pre_ns", "v_pre_max_v",
+PARAMETERS = ("vdd_v", "i_cell_ua", "t_cell_ns", "c_bl_ff", "c_sl_ff", "c_sl_first_ff", "a_pre",
+              "tau_pre_ns", "v_pre_max_v",
               "t_strobe_ns", "t_latch0_ns", "tau_latch_ns", "v_os_mv", "t_out_rise_ns",
               "t_out_fall_ns", "i_write_ua", "v_trip_v", "t_flip_ns")
 
 # Model output lines of the replay bench
 DOUT_LINE = re.compile(r"^dout ([0-9.eE+-]+) ([01xz])$")
+SPLIT_LINE = re.compile(r"^split ([0-9.eE+-]+) ([0-9.eE+-]+)$")
 
 
 class ModelError(Exception):
@@ -201,6 +234,34 @@ def parse_dout(text):
     return changes
 
 
+def parse_splits(text):
+    """(time in ns, SL - SLB in V) at every SAE rise the replay bench printed."""
+    splits = []
+    for line in text.splitlines():
+        if not line.startswith("split "):
+            continue
+        found = SPLIT_LINE.match(line.strip())
+        if not found:
+            raise ModelError(f"unreadable split line {line!r}")
+        try:
+            splits.append((float(found.group(1)), float(found.group(2))))
+        except ValueError:
+            raise ModelError(f"unreadable split line {line!r}") from None
+    return splits
+
+
+def model_split(splits, start_ns, end_ns, bit):
+    """The model's split at the one SAE rise of a read, in V, with the sign of its bit."""
+    inside = [value for instant, value in splits if start_ns < instant < end_ns]
+    if len(inside) != 1:
+        raise ModelError(f"the model printed {len(inside)} splits between {start_ns:.4f} and "
+                         f"{end_ns:.4f} ns, not one")
+    value = inside[0]
+    if not math.isfinite(value) or (value > 0) != bool(bit):
+        raise ModelError(f"the model's split is {value * 1e3:+.2f} mV in a read of {bit}")
+    return abs(value)
+
+
 def model_delay(changes, wl_rise_ns, end_ns, bit):
     """Time from a word line rise to the model's DOUT reaching a bit, in ns."""
     for instant, level in changes:
@@ -280,7 +341,17 @@ def column_instance():
 
 
 CELL_VECTORS = ("i(vbl_zero)", "i(vblb_one)", "v(blw_zero)", "v(xw_zero.q)", "v(xw_zero.qb)",
-                "v(blbw_one)", "v(xw_one.q)", "v(xw_one.qb)")
+                "v(blbw_one)", "v(xw_one.q)", "v(xw_one.qb)", "v(wl5)", "i(vbl_pulse)")
+
+WIRE_LOAD = re.compile(r"^\s*c\w*\s+WL5\s+VSS\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def word_line_wire():
+    """The row's wire load in the column netlist."""
+    found = WIRE_LOAD.findall(COLUMN.read_text())
+    if len(found) != 1:
+        raise ModelError(f"{COLUMN} gives WL5 {len(found)} wire loads, not one")
+    return found[0]
 
 
 def cell_deck(setup):
@@ -311,8 +382,24 @@ def cell_deck(setup):
         f"Vblbw_one blbw_one 0 PWL(0 {{vdd}} {start * 1e9:.1f}n {{vdd}} {stop * 1e9:.1f}n 0)",
         "xw_one blw_one blbw_one wl vdd 0 bitcell",
         ".ic v(xw_one.q)=0 v(xw_one.qb)={vdd}",
+        "",
+        "* Pulse: a row as in the column, its driver, two cells and its wire, one cell",
+        "* holding 0 with its bitlines held at VDD",
     ]
-    lines += closing("cell", stop + 1e-9, CELL_VECTORS, 20e-12)
+    lines += drivers(({"WL5": 0}, {"WL5": [(PULSE_AT, 1), (PULSE_AT + TIMING.t_ws, 0)]}),
+                     ["WL5"])
+    lines += [
+        f"Cwire_wl5 wl5 0 {word_line_wire()}",
+        "Vbl_pulse bl_pulse 0 {vdd}",
+        "Vblb_pulse blb_pulse 0 {vdd}",
+        "xp_zero bl_pulse blb_pulse wl5 vdd 0 bitcell",
+        ".ic v(xp_zero.q)=0 v(xp_zero.qb)={vdd}",
+        "Vbl_other bl_other 0 {vdd}",
+        "Vblb_other blb_other 0 {vdd}",
+        "xp_other bl_other blb_other wl5 vdd 0 bitcell",
+        ".ic v(xp_other.q)={vdd} v(xp_other.qb)=0",
+    ]
+    lines += closing("cell", stop + 1e-9, CELL_VECTORS, 5e-12)
     return "\n".join(lines) + "\n"
 
 
@@ -333,9 +420,28 @@ def measure_cell(wave, vdd):
     figures = dict(read)
     figures.update(trips)
     figures["i_cell_ua"] = (read["i_read0_ua"] + read["i_read1_ua"]) / 2
+    figures.update(cell_pulse(wave, vdd, read["i_read0_ua"]))
     # The lower trip level is the harder write
     figures["v_trip_v"] = min(trips.values())
     return figures
+
+
+def cell_pulse(wave, vdd, current_ua):
+    """The word line's width at VDD / 2 less the time for which the cell, at its
+    full read current, would draw the charge that it drew in the pulse."""
+    t = wave.time
+    rise = cross(t, wave["v(wl5)"], vdd / 2, "rise", name="WL5")
+    fall = cross(t, wave["v(wl5)"], vdd / 2, "fall", rise, name="WL5")
+    start, stop = PULSE_WINDOW
+    if not start < rise < fall < stop:
+        raise ModelError(f"the word line pulse, {rise * 1e9:.3f} to {fall * 1e9:.3f} ns, lies "
+                         f"outside its window")
+    charge = -integrate(t, wave["i(vbl_pulse)"], start, stop)
+    own = charge / (current_ua * 1e-6)
+    if not own > (fall - rise) / 10:
+        raise ModelError(f"the cell drew {charge * 1e15:.3f} fC in the word line pulse, less "
+                         f"than a tenth of its full current over the pulse")
+    return {"t_wl_pulse_ns": (fall - rise) * 1e9, "t_cell_ns": (fall - rise - own) * 1e9}
 
 
 def line_levels():
@@ -375,32 +481,43 @@ def line_deck(setup, probe_ua):
 
 
 def measure_lines(wave, vdd, probe_ua):
-    """Capacitance that a read discharges up to the strobe, with the preamp on from SAE,
-    and that of the bitline alone."""
+    """Capacitance that a read discharges up to SAE, before the preamp loads the
+    lines, and up to the strobe, and that of the bitline alone."""
     half = vdd / 2
     t = wave.time
     figures = {}
 
-    # Through the mux: the split from the probe's start to the strobe, the read of 1
+    # Through the mux, the read of 1. The probe's edges are symmetric about
+    # its start, so the charge from before its edge is the current times the
+    # time from that start.
     start = PERIOD
     on = start + WL_AT
     sae = cross(t, wave["v(sae)"], half, "rise", start, start + PERIOD, name="SAE")
     strobe = cross(t, wave["v(xcol.xsa.clk)"], half, "rise", sae, start + PERIOD, name="CLK")
     split = wave["v(xcol.sl)"] - wave["v(xcol.slb)"]
-    values = sample(t, split, [on, strobe])
-    figures["c_read_ff"] = capacitance_ff(probe_ua, strobe - on, values[1] - values[0])
+    values = sample(t, split, [on - EDGE / 2, sae, strobe])
+    figures["c_read_ff"] = capacitance_ff(probe_ua, sae - on, values[1] - values[0])
+    figures["c_read_strobe_ff"] = capacitance_ff(probe_ua, strobe - on, values[2] - values[0])
+
+    # The first read after power-up, the read of 0
+    on = WL_AT
+    sae = cross(t, wave["v(sae)"], half, "rise", 0, PERIOD, name="SAE")
+    values = sample(t, split, [on - EDGE / 2, sae])
+    figures["c_read_first_ff"] = capacitance_ff(probe_ua, sae - on, values[0] - values[1])
 
     # Bitline alone, to a set drop
     start = 2 * PERIOD
     on = start + WL_AT
     drop = wave["v(xcol.bl0)"] - wave["v(xcol.blb0)"]
-    before = float(sample(t, drop, [on])[0])
+    before = float(sample(t, drop, [on - EDGE / 2])[0])
     stop = cross(t, drop, before + BITLINE_DROP_V, "rise", on, start + PERIOD, name="BLB0")
     figures["c_bl_ff"] = capacitance_ff(probe_ua, stop - on, BITLINE_DROP_V)
-    figures["c_sl_ff"] = figures["c_read_ff"] - figures["c_bl_ff"]
-    if not figures["c_sl_ff"] > 0:
-        raise ModelError(f"the read sees {figures['c_read_ff']:.2f} fF and the bitline alone "
-                         f"{figures['c_bl_ff']:.2f} fF, so the sense line has none")
+    for read in ("", "_first"):
+        figures[f"c_sl{read}_ff"] = figures[f"c_read{read}_ff"] - figures["c_bl_ff"]
+        if not figures[f"c_sl{read}_ff"] > 0:
+            raise ModelError(f"the read sees {figures[f'c_read{read}_ff']:.2f} fF and the "
+                             f"bitline alone {figures['c_bl_ff']:.2f} fF, so the sense line "
+                             "has none")
     return figures
 
 
@@ -616,9 +733,15 @@ def access_bench():
     return dataclasses.replace(bench, vectors=vectors)
 
 
-def access_deck(setup):
-    """The access deck of the column benches, through this corner's models and cells."""
-    text = stimulus.deck(access_bench(), TIMING, column=COLUMN, sense_amp=setup.sense_amp,
+def split_bench():
+    """The access bench with the word line ending as SAE rises."""
+    return dataclasses.replace(access_bench(), name="split",
+                               title="assaysense model bench, split at SAE, word line ended at SAE")
+
+
+def column_deck(setup, bench, timing):
+    """A deck of the column benches, through this corner's models and cells."""
+    text = stimulus.deck(bench, timing, column=COLUMN, sense_amp=setup.sense_amp,
                          generator=GENERATOR)
     lines = text.splitlines()
     lines[1:1] = [f".include {setup.header}", f".include {setup.netlist}",
@@ -626,16 +749,179 @@ def access_deck(setup):
     return "\n".join(lines) + "\n"
 
 
-def measure_access(wave):
-    """WL to DOUT of the transistors, per read, as the access bench measures it."""
+def access_deck(setup):
+    return column_deck(setup, access_bench(), TIMING)
+
+
+def split_deck(setup):
+    return column_deck(setup, split_bench(), SPLIT_TIMING)
+
+
+def read_names(bench):
+    """(name, cycle index, bit) of every read of a bench, the first after power-up included."""
+    reads = []
+    for order, (index, bit) in enumerate(stimulus.expected_reads(bench.cycles, bench.state)):
+        name = f"first_read{bit}" if order == 0 else f"read{bit}"
+        if name in [read[0] for read in reads]:
+            raise ModelError(f"the {bench.name} run reads {name} twice")
+        reads.append((name, index, bit))
+    return reads
+
+
+def measure_access(wave, vdd):
+    """WL to DOUT of the transistors for every read, the first after power-up included."""
     bench = access_bench()
     try:
         figures = post.access(wave, bench)
     except post.PostError as error:
         raise ModelError(str(error)) from None
-    reads = stimulus.expected_reads(bench.cycles, bench.state)[1:]
-    delays = {f"read{bit}": figures[f"t_wl_dout_read{bit}_ns"] for _, bit in reads}
+    half = vdd / 2
+    delays = {}
+    for name, index, bit in read_names(bench):
+        start, end = index * PERIOD, (index + 1) * PERIOD
+        word_line = f"wl{bench.cycles[index].row}"
+        rise = cross(wave.time, wave[word_line], half, "rise", start, end, name=word_line)
+        dout = cross(wave.time, wave["dout"], half, "rise" if bit else "fall", rise, end,
+                     name="DOUT")
+        delays[name] = (dout - rise) * 1e9
     return delays, figures
+
+
+def measure_split(wave, vdd):
+    """SL - SLB of the transistors at SAE's rise in every read, in mV, with the sign checked."""
+    bench = split_bench()
+    reads = read_names(bench)
+    try:
+        post.check_reads(wave, bench, [(index, bit) for _, index, bit in reads])
+    except post.PostError as error:
+        raise ModelError(f"the split run: {error}") from None
+    splits = {}
+    for name, index, bit in reads:
+        start, end = index * PERIOD, (index + 1) * PERIOD
+        sae = cross(wave.time, wave["sae"], vdd / 2, "rise", start, end, name="SAE")
+        value = float(sample(wave.time, wave["v(xcol.sl)"] - wave["v(xcol.slb)"], [sae])[0])
+        if (value > 0) != bool(bit):
+            raise ModelError(f"the split at SAE is {value * 1e3:+.2f} mV in a read of {bit}")
+        splits[name] = abs(value) * 1e3
+    return splits
+
+
+def model_splits(printed, bench):
+    """The model's split at SAE in every read of a bench, in mV."""
+    return {name: model_split(printed, index * PERIOD * 1e9, (index + 1) * PERIOD * 1e9, bit)
+            * 1e3 for name, index, bit in read_names(bench)}
+
+
+# Small split
+
+def small_reads():
+    """Signed SL - SLB split at SAE of each read of the small-split run, in V: a
+    warm-up read, then a read of 1 and a read of 0, each following a read."""
+    return [-WARM_UP_MV * 1e-3, SMALL_SPLIT_MV * 1e-3, -SMALL_SPLIT_MV * 1e-3]
+
+
+def small_levels(count):
+    """Pin levels of reads of column 0 with every word line low."""
+    cycles = [stimulus.Cycle("read", 5, 0) for _ in range(count)]
+    initial, changes = stimulus.pin_events(cycles, TIMING)
+    changes["WL5"] = []
+    return initial, changes
+
+
+def draw_source(name, node, charges):
+    """PWL current source that draws each cycle's charge, in C, from a node."""
+    points = ["0 0"]
+    for index, charge in enumerate(charges):
+        if charge <= 0:
+            continue
+        start = index * PERIOD
+        current = charge / (DRAW_STOP - DRAW_START)
+        for instant, level in ((DRAW_START - DRAW_EDGE / 2, 0.0),
+                               (DRAW_START + DRAW_EDGE / 2, current),
+                               (DRAW_STOP - DRAW_EDGE / 2, current),
+                               (DRAW_STOP + DRAW_EDGE / 2, 0.0)):
+            points.append(f"{(start + instant) * 1e9:.4f}n {level:.6g}")
+    lines = [f"Idraw_{name} {node} 0 PWL({' '.join(points[:4])}"]
+    for first in range(4, len(points), 4):
+        lines.append("+ " + " ".join(points[first:first + 4]))
+    lines[-1] += ")"
+    return lines
+
+
+SMALL_VECTORS = (("v(vdd)", "v(sae)", "v(dout)", "v(xcol.sl)", "v(xcol.slb)")
+                 + tuple(f"v({pin.lower()})" for pin in stimulus.CONTROLS if pin != "SAE"))
+
+
+def small_deck(setup, charges):
+    """Whole column with every word line off, each read's split drawn from one
+    floating bitline of column 0, a positive charge from BLB0 for a read of 1."""
+    lines = opening("assaysense model bench, small split on floating lines", setup,
+                    column=True)
+    lines += column_instance()
+    lines += ["", "* Control drivers, each fed through a resistor from a source that is the "
+              "complement of its pin"]
+    lines += drivers(small_levels(len(charges)), stimulus.CONTROLS)
+    lines += ["", "* Split draws, from the word line time until SAE's source starts to rise.",
+              "* Nothing drives either line after that."]
+    lines += draw_source("bl0", "xcol.bl0", [-charge for charge in charges])
+    lines += draw_source("blb0", "xcol.blb0", list(charges))
+    lines += ["", "* Stored data"] + stimulus.initial_conditions(stimulus.access_state())
+    lines += ["", "* DOUT starts low", ".ic v(dout)=0"]
+    lines += closing("small", len(charges) * PERIOD, SMALL_VECTORS, 10e-12)
+    return "\n".join(lines) + "\n"
+
+
+def measure_small(wave, vdd, targets):
+    """SAE rise, split at SAE and SAE to DOUT of each read of the small-split run.
+    The warm-up read leaves DOUT where it was and has no delay."""
+    half = vdd / 2
+    t = wave.time
+    split = wave["v(xcol.sl)"] - wave["v(xcol.slb)"]
+    reads = []
+    for index, target in enumerate(targets):
+        start, end = index * PERIOD, (index + 1) * PERIOD
+        bit = int(target > 0)
+        sae = cross(t, wave["sae"], half, "rise", start, end, name="SAE")
+        value = float(sample(t, split, [sae])[0])
+        if (value > 0) != bool(bit):
+            raise ModelError(f"read {index} of the small-split run has {value * 1e3:+.2f} mV "
+                             f"at SAE against {target * 1e3:+.1f} mV asked")
+        read = {"bit": bit, "sae": sae, "split": value, "delay": None}
+        if index > 0:
+            dout = cross(t, wave["dout"], half, "rise" if bit else "fall", sae, end, name="DOUT")
+            read["delay"] = dout - sae
+        reads.append(read)
+    return reads
+
+
+def small_split(setup, c_read_ff):
+    """The small-split run, its draws scaled until every measured read's split at SAE
+    lies within SMALL_TOLERANCE of the target. The preamp is off before SAE, so the
+    split follows the drawn charge."""
+    targets = small_reads()
+    charges = [target * c_read_ff * 1e-15 for target in targets]
+    for _ in range(SMALL_RUNS):
+        wave = run_deck(setup, "small", small_deck(setup, charges))
+        reads = measure_small(wave, setup.vdd, targets)
+        if all(abs(read["split"] / target - 1) <= SMALL_TOLERANCE
+               for read, target in zip(reads[1:], targets[1:])):
+            return wave, reads
+        charges = [charge * target / read["split"]
+                   for charge, target, read in zip(charges, targets, reads)]
+    found = ", ".join(f"{read['split'] * 1e3:+.2f}" for read in reads[1:])
+    raise ModelError(f"the small-split run gave {found} mV at SAE after {SMALL_RUNS} runs, not "
+                     f"within {SMALL_TOLERANCE * 100:.0f} % of {SMALL_SPLIT_MV} mV")
+
+
+def small_drops(reads):
+    """(time in ns, side, volts) that place each read's measured split in the model
+    as its draw ends, side 1 being SLB."""
+    return [((index * PERIOD + DRAW_STOP + DRAW_EDGE / 2) * 1e9, read["bit"], abs(read["split"]))
+            for index, read in enumerate(reads)]
+
+
+def small_names(reads):
+    return {f"read{read['bit']}": read for read in reads[1:]}
 
 
 # Runs
@@ -674,57 +960,82 @@ def run_deck(setup, name, text):
 
 
 def nominal_offset(setup):
-    """Flip point of the nominal sense path by the offset bench's bisection, in V."""
+    """Flip point of the nominal sense path by the offset bench's bisection, and
+    the window in which the latch still resolves as SAE ends, both in V."""
     deck = setup.folder / "offset.sp"
-    deck.write_text(offset.deck(setup.header, setup.netlist, setup.standard_cells, True,
-                                setup.sense_amp))
+    try:
+        wires = offset.wire_loads(COLUMN.read_text())
+    except offset.OffsetError as error:
+        raise ModelError(f"{COLUMN}: {error}") from None
+    deck.write_text(offset.deck(setup.header, setup.netlist, setup.standard_cells, wires,
+                                sense_amp=setup.sense_amp))
     print(f"model: bisecting {deck.name}", file=sys.stderr, flush=True)
     with open(setup.folder / "offset.log", "w") as log:
         bench = offset.Bench(Session(log=log, settings=offset.SETTINGS), deck)
-        return offset.measure(bench)
+        found = offset.search(bench.decide, metastable=FLIP_WINDOW_V)
+    return found.offset, found.window
 
 
-def replay(setup, parameters, wave, vdd):
-    """Drive the model with the access run's pin edges, and return its DOUT changes."""
-    cells = setup.folder / "replay_cells.txt"
-    events = setup.folder / "replay_events.txt"
+def replay(setup, parameters, wave, vdd, name="replay", drops=()):
+    """Drive the model with a run's pin edges, and line drops if any, and return
+    what the replay bench printed."""
+    cells = setup.folder / f"{name}_cells.txt"
+    events = setup.folder / f"{name}_events.txt"
     binary = setup.folder / "replay.vvp"
     state = stimulus.access_state()
-    cells.write_text(f"# Stored bits of the access run, row column bit, written by {GENERATOR}\n"
+    cells.write_text(f"# Stored bits of the run, row column bit, written by {GENERATOR}\n"
                      + "".join(f"{row} {column} {bit}\n"
                                for (row, column), bit in sorted(state.items())))
     edges = pin_events(wave, stimulus.CONTROLS, vdd)
-    events.write_text(f"# Pin edges of the access run, time_ns pin level, written by {GENERATOR}\n"
+    events.write_text(f"# Pin edges of the run, time_ns pin level, written by {GENERATOR}\n"
                       + "".join(f"{instant:.4f} {pin} {level}\n" for instant, pin, level in edges))
+    extra = []
+    if drops:
+        path = setup.folder / f"{name}_drops.txt"
+        path.write_text(f"# Line drops, time_ns side volts, written by {GENERATOR}\n"
+                        + "".join(f"{instant:.4f} {side} {volts:.6e}\n"
+                                  for instant, side, volts in drops))
+        extra.append(f"+drops={path}")
 
-    print("model: replaying the access run's pins in the model", file=sys.stderr, flush=True)
+    print(f"model: replaying the {name} run's pins in the model", file=sys.stderr, flush=True)
     compile_command = ["iverilog", "-g2012", "-Wall", "-o", str(binary), str(MODEL), str(REPLAY)]
     result = subprocess.run(compile_command, capture_output=True, text=True)
     if result.returncode != 0 or result.stderr.strip() or result.stdout.strip():
         raise ModelError(f"iverilog: {(result.stderr or result.stdout).strip()[:500]}")
-    arguments = [f"+{name}={parameters[name]:.6g}" for name in PARAMETERS]
+    arguments = [f"+{parameter}={parameters[parameter]:.6g}" for parameter in PARAMETERS]
     command = ["vvp", "-n", str(binary), f"+cells={cells}", f"+events={events}",
-               f"+stop_ns={wave.end * 1e9:.3f}"] + arguments
+               f"+stop_ns={wave.end * 1e9:.3f}"] + extra + arguments
     result = subprocess.run(command, capture_output=True, text=True, timeout=120)
-    (setup.folder / "replay.log").write_text(result.stdout + result.stderr)
+    (setup.folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise ModelError(f"vvp exited with {result.returncode}: "
                          f"{(result.stdout + result.stderr).strip()[-500:]}")
     if f"events {len(edges)}" not in result.stdout:
         raise ModelError(f"the replay bench did not apply all {len(edges)} pin edges")
-    return parse_dout(result.stdout)
+    if drops and f"drops {len(drops)}" not in result.stdout:
+        raise ModelError(f"the replay bench did not apply all {len(drops)} line drops")
+    return result.stdout
 
 
 def model_access(changes, wave, vdd):
-    """WL to DOUT of the model for each measured read of the access run."""
+    """WL to DOUT of the model for every read of the access run."""
     bench = access_bench()
-    reads = stimulus.expected_reads(bench.cycles, bench.state)[1:]
     delays = {}
-    for index, bit in reads:
+    for name, index, bit in read_names(bench):
         start, end = index * PERIOD, (index + 1) * PERIOD
         word_line = f"wl{bench.cycles[index].row}"
         rise = cross(wave.time, wave[word_line], vdd / 2, "rise", start, end, name=word_line)
-        delays[f"read{bit}"] = model_delay(changes, rise * 1e9, end * 1e9, bit)
+        delays[name] = model_delay(changes, rise * 1e9, end * 1e9, bit)
+    return delays
+
+
+def model_small(changes, reads):
+    """SAE to DOUT of the model for each measured read of the small-split run."""
+    delays = {}
+    for name, read in small_names(reads).items():
+        index = int(read["sae"] // PERIOD)
+        delays[name] = model_delay(changes, read["sae"] * 1e9, (index + 1) * PERIOD * 1e9,
+                                   read["bit"])
     return delays
 
 
@@ -756,7 +1067,7 @@ def prepare(subfolder=None):
     header = Path(environment("SIGNOFF_HEADER"))
     netlist = Path(environment("SIGNOFF_NETLIST"))
     folder = Path(environment("SIGNOFF_DIR"))
-    standard_cells = Path(environment("PDK_ROOT")) / offset.STANDARD_CELLS
+    standard_cells = Path(environment("PDK_ROOT")) / STANDARD_CELLS
     for path in (header, netlist, standard_cells, COLUMN, MODEL, REPLAY):
         if not path.is_file():
             raise ModelError(f"{path} does not exist")
@@ -799,12 +1110,63 @@ def extract(setup):
                                  cell["v_trip_v"], lines["c_bl_ff"]))
 
     # The model adds its offset to SL - SLB, so it is the flip point's negative
-    figures["v_flip_mv"] = nominal_offset(setup) * 1e3
+    flip, window = nominal_offset(setup)
+    figures["v_flip_mv"] = flip * 1e3
+    figures["v_flip_window_mv"] = window * 1e3
     figures["v_os_mv"] = -figures["v_flip_mv"]
 
     for name in PARAMETERS:
         if name not in figures or not math.isfinite(figures[name]):
             raise ModelError(f"no figure for the model's {name}")
+    return figures
+
+
+def comparison(figures, names, spice, model):
+    """Add the transistor and model values of each read and their errors, and
+    return the worst error. names holds the value's name, its unit and the
+    error's name."""
+    value, unit, error = names
+    errors, worst = error_pct(model, spice)
+    for read in spice:
+        figures[f"{value}_{read}_spice_{unit}"] = spice[read]
+        figures[f"{value}_{read}_model_{unit}"] = model[read]
+    for read in spice:
+        figures[f"{error}_{read}_pct"] = errors[read]
+    return worst
+
+
+def compare(setup, parameters):
+    """The model against the transistors, each run replayed in the model on its own pin edges."""
+    vdd = setup.vdd
+    figures = {}
+
+    # WL to DOUT, every read of the access run
+    wave = run_deck(setup, "access", access_deck(setup))
+    spice, access = measure_access(wave, vdd)
+    model = model_access(parse_dout(replay(setup, parameters, wave, vdd, "access")), wave, vdd)
+    worst = comparison(figures, ("t_wl_dout", "ns", "access_error"), spice, model)
+    figures["t_wl_dout_spice_ns"] = max(spice.values())
+    figures["t_wl_dout_model_ns"] = max(model.values())
+    figures["t_ws_ns"] = access["t_ws_ns"]
+    figures["access_error_pct"] = worst
+
+    # Split at SAE with the word line ended at SAE
+    wave = run_deck(setup, "split", split_deck(setup))
+    spice = measure_split(wave, vdd)
+    model = model_splits(parse_splits(replay(setup, parameters, wave, vdd, "split")),
+                         split_bench())
+    figures["split_error_pct"] = comparison(figures, ("split", "mv", "split_error"), spice,
+                                            model)
+
+    # SAE to DOUT with a small split on floating lines
+    wave, reads = small_split(setup, parameters["c_bl_ff"] + parameters["c_sl_ff"])
+    spice = {name: read["delay"] * 1e9 for name, read in small_names(reads).items()}
+    for name, read in small_names(reads).items():
+        figures[f"small_split_{name}_mv"] = abs(read["split"]) * 1e3
+    printed = replay(setup, parameters, wave, vdd, "small", small_drops(reads))
+    model = model_small(parse_dout(printed), reads)
+    figures["small_split_error_pct"] = comparison(
+        figures, ("t_sae_dout_small", "ns", "small_split_error"), spice, model)
     return figures
 
 
@@ -828,18 +1190,7 @@ def main(argv=None):
             print(f"model: wrote {arguments.out}", file=sys.stderr)
 
         if not arguments.parameters_only:
-            # Transistors and model on the same pin edges
-            wave = run_deck(setup, "access", access_deck(setup))
-            spice, access = measure_access(wave)
-            model = model_access(replay(setup, figures, wave, setup.vdd), wave, setup.vdd)
-            errors, worst = error_pct(model, spice)
-            figures.update({f"t_wl_dout_{read}_spice_ns": value for read, value in spice.items()})
-            figures.update({f"t_wl_dout_{read}_model_ns": value for read, value in model.items()})
-            figures.update({f"access_error_{read}_pct": value for read, value in errors.items()})
-            figures["t_wl_dout_spice_ns"] = max(spice.values())
-            figures["t_wl_dout_model_ns"] = max(model.values())
-            figures["t_ws_ns"] = access["t_ws_ns"]
-            figures["access_error_pct"] = worst
+            figures.update(compare(setup, figures))
     except (ModelError, MeasureError, WaveformError, SpiceError, offset.OffsetError,
             OSError, subprocess.SubprocessError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -53,8 +53,10 @@ module column_model (
     // Parameters
     real vdd_v;          // supply, the precharge level and the latch's reference
     real i_cell_ua;      // cell read current, bitlines at VDD
+    real t_cell_ns;      // WL width at the pins less the cell's own, at full current
     real c_bl_ff;        // one bitline
-    real c_sl_ff;        // one sense line, as a read sees it with the preamp on
+    real c_sl_ff;        // one sense line before SAE, in a read that follows a read
+    real c_sl_first_ff;  // the same before the first SAE after power-up
     real a_pre;          // preamp gain
     real tau_pre_ns;     // preamp time constant
     real v_pre_max_v;    // largest preamp output split, the whole tail current on one side
@@ -83,10 +85,17 @@ module column_model (
     real  out_at;
     real  flip_at [0:ROWS-1][0:COLUMNS-1];
     logic flip_to [0:ROWS-1][0:COLUMNS-1];
+    real  open_at [0:ROWS-1];
+    logic cell_open [0:ROWS-1];
+    logic sae_seen;
     logic decided;
     logic sae_before;
     logic [ROWS-1:0] wl_before;
     real  sae_fell_at;
+
+    // SL - SLB as SAE rises, for a bench to read on the event
+    real  sae_split_v;
+    event sensed;
 
     // Wake-up of the event loop
     integer serial;
@@ -128,8 +137,10 @@ module column_model (
     initial begin
         require_positive("vdd_v", vdd_v);
         require_positive("i_cell_ua", i_cell_ua);
+        require("t_cell_ns", t_cell_ns);
         require_positive("c_bl_ff", c_bl_ff);
         require_positive("c_sl_ff", c_sl_ff);
+        require_positive("c_sl_first_ff", c_sl_first_ff);
         require_positive("a_pre", a_pre);
         require_positive("tau_pre_ns", tau_pre_ns);
         require_positive("v_pre_max_v", v_pre_max_v);
@@ -144,10 +155,16 @@ module column_model (
         require_positive("t_flip_ns", t_flip_ns);
         if (!(v_trip_v < vdd_v))
             $fatal(1, "column_model: +v_trip_v=%g is not below +vdd_v=%g", v_trip_v, vdd_v);
+        if (t_cell_ns < 0.0)
+            $fatal(1, "column_model: +t_cell_ns=%g is negative", t_cell_ns);
 
-        for (int r = 0; r < ROWS; r++)
+        for (int r = 0; r < ROWS; r++) begin
             for (int c = 0; c < COLUMNS; c++)
                 flip_at[r][c] = NEVER;
+            open_at[r] = NEVER;
+            cell_open[r] = 1'b0;
+        end
+        sae_seen = 1'b0;
         for (int n = 0; n < NODES; n++) begin
             volts[n] = 0.0;
             slope[n] = 0.0;
@@ -163,6 +180,7 @@ module column_model (
         sae_before = 1'b0;
         wl_before = '0;
         sae_fell_at = -NEVER;
+        sae_split_v = 0.0;
         serial = 0;
         alarm = 0;
 
@@ -176,6 +194,20 @@ module column_model (
     // Set a stored bit from a bench, as the transistor benches do with .ic
     task preset(input int row, input int column, input logic value);
         stored[row][column] = value;
+    endtask
+
+    // Pull one side's sense line and the bitlines joined to it down by a set
+    // step, as a bench draws charge from floating lines
+    task automatic drop(input int side, input real step);
+        int node;
+        update();
+        volts[SENSE + side] = volts[SENSE + side] - step;
+        for (int c = 0; c < COLUMNS; c++)
+            if (rsel_b[c] === 1'b0) begin
+                node = line_node(c, side);
+                volts[node] = volts[SENSE + side];
+            end
+        update();
     endtask
 
     // Preamp output after a span with its target moving at a constant rate,
@@ -255,9 +287,11 @@ module column_model (
         soonest = strobe_at;
         if (decide_at < soonest) soonest = decide_at;
         if (out_at < soonest) soonest = out_at;
-        for (int r = 0; r < ROWS; r++)
+        for (int r = 0; r < ROWS; r++) begin
             for (int c = 0; c < COLUMNS; c++)
                 if (flip_at[r][c] < soonest) soonest = flip_at[r][c];
+            if (open_at[r] < soonest) soonest = open_at[r];
+        end
         for (int n = 0; n < NODES; n++) begin
             if (slope[n] < 0.0) begin
                 if (volts[n] > v_trip_v + SAME) begin
@@ -315,6 +349,13 @@ module column_model (
             DOUT = decided;
         end
 
+        // Cells reach their read current t_cell after WL rises
+        for (int r = 0; r < ROWS; r++)
+            if (open_at[r] <= state_at + SAME) begin
+                open_at[r] = NEVER;
+                cell_open[r] = wl_before[r] === 1'b1;
+            end
+
         // Cell flips, if the bitline is still below the trip level with WL on
         for (int r = 0; r < ROWS; r++)
             for (int c = 0; c < COLUMNS; c++)
@@ -331,10 +372,13 @@ module column_model (
         logic doubt [0:NODES-1];
         logic write_sure, write_maybe, joined, joined_doubt, written;
         int node;
-        real charge, capacitance, current;
+        real charge, capacitance, current, sense_cap;
 
         // SAE edges
         if (SAE === 1'b1 && sae_before !== 1'b1) begin
+            sae_split_v = volts[SENSE] - volts[SENSE + 1];
+            -> sensed;
+            sae_seen = 1'b1;
             preamp = 0.0;
             preamp_unsure = unsure[SENSE] | unsure[SENSE + 1];
             strobe_at = state_at + t_strobe_ns;
@@ -351,6 +395,17 @@ module column_model (
             out_at = state_at;
         end
         sae_before = SAE;
+
+        // Word line edges: a cell draws its read current from t_cell after WL
+        // rises until WL falls, which gives the charge of its own current edges
+        for (int r = 0; r < ROWS; r++) begin
+            if (wl[r] === 1'b1 && wl_before[r] !== 1'b1)
+                open_at[r] = state_at + t_cell_ns;
+            if (wl[r] !== 1'b1) begin
+                open_at[r] = NEVER;
+                cell_open[r] = 1'b0;
+            end
+        end
         wl_before = wl;
 
         // Precharge
@@ -386,7 +441,7 @@ module column_model (
                 if (wl[r] !== 1'b1 || (stored[r][c] === 1'bx && !write_sure)) begin
                     doubt[line_node(c, 0)] = 1'b1;
                     doubt[line_node(c, 1)] = 1'b1;
-                end else if (stored[r][c] !== 1'bx) begin
+                end else if (stored[r][c] !== 1'bx && cell_open[r]) begin
                     node = line_node(c, stored[r][c] ? 1 : 0);
                     drain[node] = drain[node] + i_cell_ua;
                 end
@@ -408,9 +463,10 @@ module column_model (
         end
 
         // Slopes: each sense line with the bitlines that the read mux joins to it
+        sense_cap = sae_seen ? c_sl_ff : c_sl_first_ff;
         for (int side = 0; side < 2; side++) begin
-            charge = c_sl_ff * volts[SENSE + side];
-            capacitance = c_sl_ff;
+            charge = sense_cap * volts[SENSE + side];
+            capacitance = sense_cap;
             current = drain[SENSE + side];
             joined_doubt = unsure[SENSE + side] | doubt[SENSE + side];
             for (int c = 0; c < COLUMNS; c++) begin

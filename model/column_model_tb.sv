@@ -22,13 +22,16 @@ module column_model_tb;
         .DOUT(DOUT), .VDD(1'b1), .VSS(1'b0)
     );
 
-    string cells_file, events_file, line;
+    string cells_file, events_file, drops_file, line;
     integer file, fields, pin, level, count, loaded;
     real at_ns, stop_ns;
 
-    // Print every DOUT change
+    // Print every DOUT change, and the split at each SAE rise
     always @(DOUT)
         $display("dout %0.4f %b", $realtime, DOUT);
+
+    always @(dut.sensed)
+        $display("split %0.4f %0.6e", $realtime, dut.sae_split_v);
 
     // Next line of a file that is neither blank nor a # comment, or "" at its end
     function automatic string next_line(input integer file);
@@ -66,6 +69,33 @@ module column_model_tb;
             $fatal(1, "column_model_tb: %s holds %0d cells, not %0d", cells_file, count,
                    ROWS * COLUMNS);
     endtask
+
+    // Apply the line drops, if any: time_ns side volts, a line each, in time
+    // order, side 0 being SL and 1 SLB
+    initial begin : drops
+        integer file, fields, side, count;
+        real at_ns, step;
+        string line;
+        if (!$value$plusargs("drops=%s", drops_file))
+            disable drops;
+        file = $fopen(drops_file, "r");
+        if (file == 0)
+            $fatal(1, "column_model_tb: cannot open %s", drops_file);
+        count = 0;
+        for (line = next_line(file); line != ""; line = next_line(file)) begin
+            fields = $sscanf(line, "%f %d %f", at_ns, side, step);
+            if (fields != 3 || (side != 0 && side != 1) || !(step > 0.0))
+                $fatal(1, "column_model_tb: %s: bad line '%s'", drops_file, line);
+            if (at_ns <= $realtime)
+                $fatal(1, "column_model_tb: %s: '%s' is not later than the line before",
+                       drops_file, line);
+            #(at_ns - $realtime);
+            dut.drop(side, step);
+            count++;
+        end
+        $fclose(file);
+        $display("drops %0d", count);
+    end
 
     initial begin
         if (!$value$plusargs("cells=%s", cells_file))

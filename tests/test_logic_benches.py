@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / logic.KIT_VERILOG
 
 # Model parameters at tt, as a model run printed them
-PLUSARGS = ["+vdd_v=1.8", "+i_cell_ua=144.825", "+c_bl_ff=16.701", "+c_sl_ff=88.7457",
+PLUSARGS = ["+vdd_v=1.8", "+i_cell_ua=144.824", "+t_cell_ns=0.0217207", "+c_bl_ff=16.5377",
+            "+c_sl_ff=56.3376", "+c_sl_first_ff=47.9109",
             "+a_pre=5.15051", "+tau_pre_ns=0.0822881", "+v_pre_max_v=0.855537",
             "+t_strobe_ns=0.166072", "+t_latch0_ns=0.135417", "+tau_latch_ns=0.0106268",
             "+v_os_mv=2.0518", "+t_out_rise_ns=0.0676459", "+t_out_fall_ns=0.0653446",

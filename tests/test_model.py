@@ -55,6 +55,39 @@ def test_trip_level_without_flip_fails():
         model.trip_level(time, line, np.full_like(time, VDD), np.zeros_like(time), VDD)
 
 
+# Cell's own pulse
+
+def pulse_wave(rise, fall, current, edge, kick=50e-6):
+    """A word line at VDD / 2 from rise to fall, the cell current ramping over
+    edge from each, and a coupled spike of each sign at the word line's edges."""
+    time = np.linspace(0, 5 * NS, 50001)
+    word_line = ramp(time, rise, 0, VDD) - ramp(time, fall, 0, VDD)
+    drawn = (np.interp(time, [rise, rise + edge], [0, current])
+             - np.interp(time, [fall, fall + edge], [0, current]))
+    spikes = kick * (ramp(time, rise, 0, 1, 5 * PS) - ramp(time, rise + 10 * PS, 0, 1, 5 * PS)
+                     - ramp(time, fall, 0, 1, 5 * PS) + ramp(time, fall + 10 * PS, 0, 1, 5 * PS))
+    # The source's current flows into its positive terminal
+    return waveform({"v(wl5)": word_line, "i(vbl_pulse)": -(drawn + spikes)}, time)
+
+
+def test_cell_pulse_is_width_less_own_charge():
+    # A 60 ps ramp on and off, late by the same at each edge: the charge of the
+    # word line's own width at full current
+    wave = pulse_wave(2.06 * NS, 2.24 * NS, 100e-6, 60 * PS)
+    figures = model.cell_pulse(wave, VDD, 100.0)
+    assert figures["t_wl_pulse_ns"] == pytest.approx(0.18, abs=1e-4)
+    assert figures["t_cell_ns"] == pytest.approx(0.0, abs=1e-4)
+    figures = model.cell_pulse(wave, VDD, 125.0)
+    assert figures["t_cell_ns"] == pytest.approx(0.18 - 0.18 * 100 / 125, abs=1e-4)
+
+
+def test_cell_pulse_refuses_no_charge_or_late_pulse():
+    with pytest.raises(ModelError, match="drew"):
+        model.cell_pulse(pulse_wave(2.06 * NS, 2.24 * NS, 0.0, 60 * PS), VDD, 100.0)
+    with pytest.raises(ModelError, match="window"):
+        model.cell_pulse(pulse_wave(4.06 * NS, 4.24 * NS, 100e-6, 60 * PS), VDD, 100.0)
+
+
 # Capacitance
 
 def test_capacitance_from_charge_and_drop():
@@ -76,30 +109,39 @@ def ramp(time, at, start, end, width=20 * PS):
     return np.interp(time, [0, at - width, at + width, time[-1]], [start, start, end, end])
 
 
-def line_wave(c_read, c_bl, probe):
-    """The line run: the split grows from 15.2 ns and BLB0 alone falls from 25.2 ns."""
+def line_wave(c_read, c_bl, probe, c_first=None):
+    """The line run: SL falls from 5.2 ns on c_first, the split grows from 15.2 ns
+    on c_read until SAE and half as fast after it, and BLB0 alone falls from 25.2 ns."""
     time = np.linspace(0, 30 * NS, 30001)
+    first_rate = probe * 1e-6 / ((c_first or c_read) * 1e-15)
     read_rate = probe * 1e-6 / (c_read * 1e-15)
     alone_rate = probe * 1e-6 / (c_bl * 1e-15)
-    split = np.clip((time - 15.2 * NS) * read_rate, 0, None) * (time < 17 * NS)
+    first = np.clip((time - 5.2 * NS) * first_rate, 0, None) * (time < 7 * NS)
+    split = (np.clip((np.minimum(time, 15.41 * NS) - 15.2 * NS) * read_rate, 0, None)
+             + np.clip((time - 15.41 * NS) * read_rate / 2, 0, None)) * (time < 17 * NS)
     alone = np.clip((time - 25.2 * NS) * alone_rate, 0, None)
     columns = {
         "v(vdd)": np.full_like(time, VDD),
-        "v(sae)": ramp(time, 15.55 * NS, 0, VDD),
-        "v(xcol.sl)": np.full_like(time, VDD),
+        "v(sae)": ramp(time, 5.41 * NS, 0, VDD) - ramp(time, 6.41 * NS, 0, VDD)
+        + ramp(time, 15.41 * NS, 0, VDD),
+        "v(xcol.sl)": VDD - first,
         "v(xcol.slb)": VDD - split,
         "v(xcol.bl0)": np.full_like(time, VDD),
         "v(xcol.blb0)": VDD - alone,
-        "v(xcol.xsa.clk)": ramp(time, 15.72 * NS, 0, VDD),
+        "v(xcol.xsa.clk)": ramp(time, 15.59 * NS, 0, VDD),
     }
     return waveform(columns, time)
 
 
 def test_lines_capacitances():
-    figures = model.measure_lines(line_wave(105.0, 18.0, 36.0), VDD, 36.0)
-    assert figures["c_read_ff"] == pytest.approx(105.0, rel=1e-3)
+    figures = model.measure_lines(line_wave(72.0, 18.0, 36.0, c_first=63.0), VDD, 36.0)
+    assert figures["c_read_ff"] == pytest.approx(72.0, rel=1e-3)
+    assert figures["c_read_first_ff"] == pytest.approx(63.0, rel=1e-3)
     assert figures["c_bl_ff"] == pytest.approx(18.0, rel=1e-3)
-    assert figures["c_sl_ff"] == pytest.approx(87.0, rel=1e-2)
+    assert figures["c_sl_ff"] == pytest.approx(54.0, rel=1e-2)
+    assert figures["c_sl_first_ff"] == pytest.approx(45.0, rel=1e-2)
+    # Up to the strobe the read sees the preamp's input too
+    assert figures["c_read_strobe_ff"] == pytest.approx(72.0 * 0.39 / (0.21 + 0.09), rel=1e-2)
 
 
 def test_lines_refuse_split_of_wrong_sign():
@@ -317,7 +359,8 @@ def test_sense_read_fails_on_swapped_latch_output():
 
 # The model in Icarus
 
-PARAMETERS = {"vdd_v": 1.8, "i_cell_ua": 145.0, "c_bl_ff": 17.0, "c_sl_ff": 88.0, "a_pre": 5.0,
+PARAMETERS = {"vdd_v": 1.8, "i_cell_ua": 145.0, "t_cell_ns": 0.0, "c_bl_ff": 17.0,
+              "c_sl_ff": 88.0, "c_sl_first_ff": 88.0, "a_pre": 5.0,
               "tau_pre_ns": 0.08, "v_pre_max_v": 0.85, "t_strobe_ns": 0.166,
               "t_latch0_ns": 0.135, "tau_latch_ns": 0.011, "v_os_mv": 2.0,
               "t_out_rise_ns": 0.068, "t_out_fall_ns": 0.065, "i_write_ua": 570.0,
@@ -327,7 +370,7 @@ needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.whi
                                   reason="Icarus Verilog is not installed")
 
 
-def replay(tmp_path, events, parameters=PARAMETERS, cells=None, stop_ns=30.0):
+def replay(tmp_path, events, parameters=PARAMETERS, cells=None, stop_ns=30.0, drops=None):
     binary = tmp_path / "replay.vvp"
     built = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), str(model.MODEL),
                             str(model.REPLAY)], capture_output=True, text=True)
@@ -345,6 +388,11 @@ def replay(tmp_path, events, parameters=PARAMETERS, cells=None, stop_ns=30.0):
     command = ["vvp", "-n", str(binary), f"+cells={tmp_path / 'cells.txt'}",
                f"+events={tmp_path / 'events.txt'}", f"+stop_ns={stop_ns}"]
     command += [f"+{name}={value}" for name, value in parameters.items()]
+    if drops is not None:
+        text = drops if isinstance(drops, str) else "".join(
+            f"{t:.4f} {side} {volts:.6e}\n" for t, side, volts in drops)
+        (tmp_path / "drops.txt").write_text("# test drops\n" + text)
+        command.append(f"+drops={tmp_path / 'drops.txt'}")
     return subprocess.run(command, capture_output=True, text=True, timeout=60)
 
 
@@ -452,7 +500,7 @@ def test_model_word_line_before_precharge_loses_cells(tmp_path):
 
 
 @needs_icarus
-@pytest.mark.parametrize("name", ["a_pre", "t_flip_ns"])
+@pytest.mark.parametrize("name", ["a_pre", "t_flip_ns", "t_cell_ns", "c_sl_first_ff"])
 def test_model_stops_without_parameter(tmp_path, name):
     parameters = {key: value for key, value in PARAMETERS.items() if key != name}
     result = replay(tmp_path, read_events(0.0, 5, 0), parameters)
@@ -516,3 +564,364 @@ def test_model_write_after_emptied_line_loses_cell(tmp_path):
     events = read_events(0.0, 4, 0) + write + read_events(20.0, 5, 0)
     changes = douts(replay(tmp_path, events, stop_ns=30.0))
     assert [level for instant, level in changes] == ["0", "x"]
+
+
+# Split at SAE and small split, measurement
+
+def test_read_names_count_the_first_read():
+    assert [(name, index, bit) for name, index, bit in model.read_names(model.access_bench())] == [
+        ("first_read0", 0, 0), ("read1", 1, 1), ("read0", 2, 0)]
+
+
+def split_wave(splits, sae_at=5.41, swap=False):
+    """Reads of the access run: SL - SLB steps to each read's split at 5.3 ns and
+    DOUT follows the read's bit, SAE rising at sae_at in each cycle."""
+    time = np.linspace(0, 30 * NS, 30001)
+    sl = np.full_like(time, VDD)
+    slb = np.full_like(time, VDD)
+    sae = np.zeros_like(time)
+    dout = np.full_like(time, VDD)
+    for index, split in enumerate(splits):
+        start = index * 10 * NS
+        inside = (time > start + 5.3 * NS) & (time < start + 9 * NS)
+        line = slb if split > 0 else sl
+        line[inside] = VDD - abs(split)
+        sae += ramp(time, start + sae_at * NS, 0, VDD) - ramp(time, start + (sae_at + 1) * NS, 0, VDD)
+        dout[time > start + 6 * NS] = VDD * (split > 0)
+    if swap:
+        sl, slb = slb, sl
+    columns = {"v(vdd)": np.full_like(time, VDD), "v(sae)": sae, "v(dout)": dout,
+               "v(xcol.sl)": sl, "v(xcol.slb)": slb}
+    return waveform(columns, time)
+
+
+def test_split_at_sae_per_read():
+    splits = model.measure_split(split_wave([-0.356, 0.326, -0.329]), VDD)
+    assert splits == pytest.approx({"first_read0": 356.0, "read1": 326.0, "read0": 329.0})
+
+
+def test_split_of_wrong_sign_fails():
+    with pytest.raises(ModelError, match="read of"):
+        model.measure_split(split_wave([-0.356, 0.326, -0.329], swap=True), VDD)
+
+
+def test_split_read_wrong_fails():
+    wave = split_wave([-0.356, 0.326, -0.329])
+    wave.data[:, wave.names.index("v(dout)")] = VDD
+    with pytest.raises(ModelError, match="gave 1, expected 0"):
+        model.measure_split(wave, VDD)
+
+
+def test_model_split_takes_one_rise_per_read():
+    printed = model.parse_splits("events 40\nsplit 5.4100 -3.5e-01\nsplit 15.4100 3.3e-01\n")
+    assert printed == [(5.41, -0.35), (15.41, 0.33)]
+    assert model.model_split(printed, 10.0, 20.0, 1) == pytest.approx(0.33)
+    with pytest.raises(ModelError, match="read of 0"):
+        model.model_split(printed, 10.0, 20.0, 0)
+    with pytest.raises(ModelError, match="not one"):
+        model.model_split(printed, 0.0, 20.0, 1)
+    with pytest.raises(ModelError, match="not one"):
+        model.model_split(printed, 20.0, 30.0, 1)
+
+
+def test_garbled_split_line_fails():
+    with pytest.raises(ModelError):
+        model.parse_splits("split 5.41 nan0\n")
+
+
+def small_wave(splits, delays):
+    """The small-split run: each read's split steps in at 5.3 ns, SAE rises at
+    5.4 ns and DOUT moves the given delay later, from low before the first read."""
+    time = np.linspace(0, 30 * NS, 60001)
+    sl = np.full_like(time, VDD)
+    slb = np.full_like(time, VDD)
+    sae = np.zeros_like(time)
+    dout = np.zeros_like(time)
+    level = 0.0
+    for index, (split, delay) in enumerate(zip(splits, delays)):
+        start = index * 10 * NS
+        inside = (time > start + 5.3 * NS) & (time < start + 9 * NS)
+        (slb if split > 0 else sl)[inside] = VDD - abs(split)
+        sae += ramp(time, start + 5.4 * NS, 0, VDD) - ramp(time, start + 6.4 * NS, 0, VDD)
+        target = VDD * (split > 0)
+        dout += ramp(time, start + 5.4 * NS + delay, 0, target - level) if delay else 0
+        level = target
+    columns = {"v(vdd)": np.full_like(time, VDD), "v(sae)": sae, "v(dout)": dout,
+               "v(xcol.sl)": sl, "v(xcol.slb)": slb}
+    return waveform(columns, time)
+
+
+def test_small_split_delays_per_read():
+    targets = model.small_reads()
+    wave = small_wave([-0.05, 0.0102, -0.0099], [0, 0.442 * NS, 0.438 * NS])
+    reads = model.measure_small(wave, VDD, targets)
+    assert [read["bit"] for read in reads] == [0, 1, 0]
+    assert [read["split"] for read in reads] == pytest.approx([-0.05, 0.0102, -0.0099])
+    assert reads[0]["delay"] is None
+    assert reads[1]["delay"] == pytest.approx(0.442 * NS, abs=1 * PS)
+    assert reads[2]["delay"] == pytest.approx(0.438 * NS, abs=1 * PS)
+    names = model.small_names(reads)
+    assert sorted(names) == ["read0", "read1"] and names["read1"] is reads[1]
+
+
+def test_small_split_of_wrong_sign_fails():
+    wave = small_wave([-0.05, -0.0102, -0.0099], [0, 0.442 * NS, 0.438 * NS])
+    with pytest.raises(ModelError, match="asked"):
+        model.measure_small(wave, VDD, model.small_reads())
+
+
+def test_small_split_without_dout_fails():
+    wave = small_wave([-0.05, 0.0102, -0.0099], [0, 0.442 * NS, 0.438 * NS])
+    wave.data[:, wave.names.index("v(dout)")] = 0.0
+    with pytest.raises(MeasureError):
+        model.measure_small(wave, VDD, model.small_reads())
+
+
+def test_draw_source_draws_the_charge():
+    lines = model.draw_source("blb0", "xcol.blb0", [0.0, 0.73e-15, -0.5e-15])
+    values = " ".join(lines).split("PWL(")[1].replace("+", " ").rstrip(")").split()
+    points = np.array([[float(values[i].rstrip("n")) * 1e-9, float(values[i + 1])]
+                       for i in range(0, len(values), 2)])
+    # Only the second cycle draws, from the word line time until SAE's source moves
+    assert points[1:, 0].min() > 10 * NS and points[:, 0].max() < 20 * NS
+    charge = float(np.sum(np.diff(points[:, 0]) * (points[1:, 1] + points[:-1, 1]) / 2))
+    assert charge == pytest.approx(0.73e-15, rel=1e-3)
+    assert points[-1, 0] < 10 * NS + model.WL_AT + model.TIMING.t_ws
+
+
+def test_small_drops_land_before_sae():
+    reads = [{"bit": 0, "split": -0.05}, {"bit": 1, "split": 0.0101},
+             {"bit": 0, "split": -0.0098}]
+    drops = model.small_drops(reads)
+    assert [(side, volts) for _, side, volts in drops] == [(0, 0.05), (1, 0.0101), (0, 0.0098)]
+    for index, (instant, _, _) in enumerate(drops):
+        cycle = index * 10.0
+        assert cycle + model.WL_AT * 1e9 < instant < cycle + (model.WL_AT + model.TIMING.t_ws
+                                                                - model.EDGE / 2) * 1e9
+
+
+class LinearLines:
+    """Stands in for the small-split run: the split at SAE is the drawn charge
+    over a capacitance, or a set split where the lines do not follow."""
+
+    def __init__(self, capacitance_ff, stuck=None):
+        self.capacitance = capacitance_ff * 1e-15
+        self.stuck = stuck
+        self.runs = []
+
+    def deck(self, setup, charges):
+        self.runs.append(list(charges))
+        return "deck"
+
+    def measure(self, wave, vdd, targets):
+        charges = self.runs[-1]
+        splits = [self.stuck or charge / self.capacitance for charge in charges]
+        return [{"bit": int(split > 0), "sae": 0.0, "split": split, "delay": 1e-10}
+                for split in splits]
+
+
+def test_small_split_scales_the_draws(monkeypatch):
+    lines = LinearLines(91.0)
+    monkeypatch.setattr(model, "small_deck", lines.deck)
+    monkeypatch.setattr(model, "measure_small", lines.measure)
+    monkeypatch.setattr(model, "run_deck", lambda setup, name, text: None)
+    setup = model.Setup(None, None, None, None, None, VDD)
+    _, reads = model.small_split(setup, 70.0)
+    # The first guess lands at 70 / 91 of the target, the second on it
+    assert len(lines.runs) == 2
+    assert reads[1]["split"] == pytest.approx(0.010, rel=1e-9)
+    assert reads[2]["split"] == pytest.approx(-0.010, rel=1e-9)
+
+
+def test_small_split_fails_where_lines_do_not_follow(monkeypatch):
+    lines = LinearLines(91.0, stuck=0.004)
+    monkeypatch.setattr(model, "small_deck", lines.deck)
+    monkeypatch.setattr(model, "measure_small", lines.measure)
+    monkeypatch.setattr(model, "run_deck", lambda setup, name, text: None)
+    setup = model.Setup(None, None, None, None, None, VDD)
+    with pytest.raises(ModelError, match="after 3 runs"):
+        model.small_split(setup, 70.0)
+    assert len(lines.runs) == model.SMALL_RUNS
+
+
+def test_comparison_names_each_read_and_the_worse():
+    spice = {"read0": 0.438, "read1": 0.442}
+    for model_values in ({"read0": 0.433, "read1": 0.400}, {"read1": 0.400, "read0": 0.433}):
+        figures = {}
+        worst = model.comparison(figures, ("t_sae_dout_small", "ns", "small_split_error"),
+                                 spice, model_values)
+        assert worst == pytest.approx(0.042 / 0.442 * 100)
+        assert figures["t_sae_dout_small_read1_spice_ns"] == 0.442
+        assert figures["t_sae_dout_small_read1_model_ns"] == 0.400
+        assert figures["small_split_error_read0_pct"] == pytest.approx(0.005 / 0.438 * 100)
+
+
+# Split and small split in the model
+
+@needs_icarus
+@pytest.mark.parametrize("column, sign", [(0, 1), (1, -1)])
+def test_model_split_is_charge_over_capacitance(tmp_path, column, sign):
+    # r5c0 holds 1 and r5c1 holds 0; the word line is on for 0.2 ns, SAE follows
+    p = PARAMETERS
+    events = read_events(0.0, 5, column, wl_width=0.2, sae_at=5.45)
+    printed = model.parse_splits(douts_text(replay(tmp_path, events)))
+    expected = p["i_cell_ua"] * 0.2 / (p["c_bl_ff"] + p["c_sl_ff"])
+    assert len(printed) == 1 and printed[0][0] == pytest.approx(5.45)
+    assert printed[0][1] == pytest.approx(sign * expected, rel=1e-4)
+
+
+def douts_text(result):
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+def small_delay(p, split, bit):
+    """SAE to DOUT of the model with a set split on floating lines."""
+    v_in = abs(p["a_pre"] * (split + p["v_os_mv"] * 1e-3)
+               * (1 - math.exp(-p["t_strobe_ns"] / p["tau_pre_ns"])))
+    latch = p["t_latch0_ns"] + p["tau_latch_ns"] * math.log(p["vdd_v"] / v_in)
+    return p["t_strobe_ns"] + latch + p["t_out_rise_ns" if bit else "t_out_fall_ns"]
+
+
+@needs_icarus
+def test_model_drop_sets_bit_and_delay(tmp_path):
+    # No word line: a 10 mV drop on SLB reads 1, then one on SL reads 0, each
+    # against the offset of +2 mV
+    events = [e for e in read_events(0.0, 5, 0) + read_events(10.0, 5, 0)
+              if e[1] != PIN["WL5"]]
+    drops = [(5.3, 1, 0.010), (15.3, 0, 0.010)]
+    changes = douts(replay(tmp_path, events, drops=drops))
+    assert [level for _, level in changes] == ["1", "0"]
+    assert changes[0][0] - 5.55 == pytest.approx(small_delay(PARAMETERS, 0.010, 1), abs=2e-3)
+    assert changes[1][0] - 15.55 == pytest.approx(small_delay(PARAMETERS, -0.010, 0), abs=2e-3)
+
+
+@needs_icarus
+@pytest.mark.parametrize("text", ["5.3 2 0.01\n", "5.3 1 -0.01\n", "5.3 1\n",
+                                  "5.3 1 0.01\n4.0 0 0.01\n"])
+def test_replay_stops_on_garbled_drops(tmp_path, text):
+    events = [e for e in read_events(0.0, 5, 0) if e[1] != PIN["WL5"]]
+    result = replay(tmp_path, events, drops=text)
+    assert result.returncode != 0
+    assert "column_model_tb" in result.stdout + result.stderr
+
+
+@needs_icarus
+def test_replay_stops_without_drops_file(tmp_path):
+    events = [e for e in read_events(0.0, 5, 0) if e[1] != PIN["WL5"]]
+    result = replay(tmp_path, events, drops=[])
+    (tmp_path / "drops.txt").unlink()
+    result = subprocess.run(result.args, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0 and "cannot open" in result.stdout + result.stderr
+
+
+# What each comparison sees. The model with the parameters of the model bench
+# at tt stands in for the transistors, and the same model with one part of its
+# read path wrong is compared with it.
+
+TT = dict(PARAMETERS, i_cell_ua=144.8, t_cell_ns=0.0217, c_bl_ff=16.5, c_sl_ff=56.3,
+          c_sl_first_ff=47.9, a_pre=5.06, tau_pre_ns=0.0733,
+          v_pre_max_v=0.828, t_strobe_ns=0.178, t_latch0_ns=0.146, tau_latch_ns=0.0117,
+          v_os_mv=0.05, t_out_rise_ns=0.0677, t_out_fall_ns=0.0654, i_write_ua=290.0,
+          v_trip_v=0.615)
+
+
+def compared_figures(tmp_path, parameters):
+    """WL to DOUT, the split at SAE with the word line ended at SAE, and SAE to
+    DOUT at a 10 mV split on floating lines, each of a read of 1 that follows a
+    read of 0, with the pin times of the column at tt."""
+    def reads(**timing):
+        return (read_events(0.0, 5, 1, sae_at=5.41, **timing)
+                + read_events(10.0, 5, 0, sae_at=5.41, **timing))
+
+    changes = douts(replay(tmp_path, reads(wl_width=0.4), parameters))
+    access = next(instant for instant, _ in changes if instant > 10) - 15.2
+    printed = model.parse_splits(douts_text(replay(tmp_path, reads(wl_width=0.19), parameters)))
+    split = model.model_split(printed, 10.0, 20.0, 1)
+    floating = [event for event in reads() if event[1] != PIN["WL5"]]
+    changes = douts(replay(tmp_path, floating, parameters, drops=[(5.33, 0, 0.05),
+                                                                  (15.33, 1, 0.010)]))
+    small = next(instant for instant, _ in changes if instant > 10) - 15.41
+    return {"access": access, "split": split, "small": small}
+
+
+@pytest.fixture(scope="module")
+def reference(tmp_path_factory):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.skip("Icarus Verilog is not installed")
+    return compared_figures(tmp_path_factory.mktemp("reference"), TT)
+
+
+def errors_against(reference, figures):
+    return {name: model.error_pct({"read1": figures[name]}, {"read1": reference[name]})[1]
+            for name in reference}
+
+
+@needs_icarus
+@pytest.mark.parametrize("change, split_least", [
+    ({"i_cell_ua": TT["i_cell_ua"] * 0.75}, 24.0),
+    ({"c_bl_ff": TT["c_bl_ff"] * 0.75, "c_sl_ff": TT["c_sl_ff"] * 0.75}, 32.0),
+    ({"c_sl_ff": TT["c_sl_ff"] * 0.75}, 20.0)])
+def test_split_sees_the_read_current_and_lines(tmp_path, reference, change, split_least):
+    errors = errors_against(reference, compared_figures(tmp_path, dict(TT, **change)))
+    print(f"test_model: {change} moves the errors to {errors}")
+    assert errors["split"] > split_least
+    assert errors["access"] < 1.0
+    assert errors["small"] < 1.0
+
+
+@needs_icarus
+def test_small_split_sees_the_latch_regeneration(tmp_path, reference):
+    errors = errors_against(reference, compared_figures(
+        tmp_path, dict(TT, tau_latch_ns=TT["tau_latch_ns"] * 2)))
+    print(f"test_model: tau_latch doubled moves the errors to {errors}")
+    assert errors["small"] > 9.0
+    assert errors["access"] < 2.5
+    assert errors["split"] < 1e-3
+
+
+@needs_icarus
+def test_small_split_sees_the_preamp_through_the_latch(tmp_path, reference):
+    # A halved gain is a halved latch input, tau_latch ln 2 later
+    errors = errors_against(reference, compared_figures(tmp_path, dict(TT, a_pre=TT["a_pre"] / 2)))
+    print(f"test_model: A halved moves the errors to {errors}")
+    shift = TT["tau_latch_ns"] * math.log(2) / reference["small"] * 100
+    assert errors["small"] == pytest.approx(shift, rel=0.05)
+    assert errors["access"] < 0.1
+
+
+@needs_icarus
+@pytest.mark.parametrize("t_cell", [0.03, 0.06])
+def test_model_cell_current_starts_t_cell_after_word_line(tmp_path, t_cell):
+    p = dict(PARAMETERS, t_cell_ns=t_cell)
+    printed = model.parse_splits(douts_text(replay(
+        tmp_path, read_events(0.0, 5, 0, wl_width=0.2, sae_at=5.45), p)))
+    slope = p["i_cell_ua"] / (p["c_bl_ff"] + p["c_sl_ff"])
+    # The model wakes on whole picoseconds
+    assert printed[0][1] == pytest.approx(slope * (0.2 - t_cell), abs=slope * 1e-3)
+
+
+@needs_icarus
+def test_model_cell_shorter_than_t_cell_draws_nothing(tmp_path):
+    p = dict(PARAMETERS, t_cell_ns=0.25, v_os_mv=2.0)
+    printed = model.parse_splits(douts_text(replay(
+        tmp_path, read_events(0.0, 5, 0, wl_width=0.2, sae_at=5.45), p)))
+    assert printed[0][1] == 0.0
+
+
+@needs_icarus
+def test_model_first_read_sees_its_own_line(tmp_path):
+    # The first read's lines are lighter until the first SAE
+    p = dict(PARAMETERS, c_sl_first_ff=70.0)
+    events = (read_events(0.0, 5, 0, wl_width=0.2, sae_at=5.45)
+              + read_events(10.0, 5, 0, wl_width=0.2, sae_at=5.45))
+    printed = model.parse_splits(douts_text(replay(tmp_path, events, p)))
+    first = p["i_cell_ua"] * 0.2 / (p["c_bl_ff"] + p["c_sl_first_ff"])
+    later = p["i_cell_ua"] * 0.2 / (p["c_bl_ff"] + p["c_sl_ff"])
+    assert [value for _, value in printed] == pytest.approx([first, later], rel=1e-4)
+
+
+@needs_icarus
+def test_model_stops_on_negative_t_cell(tmp_path):
+    result = replay(tmp_path, read_events(0.0, 5, 0), dict(PARAMETERS, t_cell_ns=-0.01))
+    assert result.returncode != 0 and "t_cell_ns" in result.stdout + result.stderr
