@@ -163,20 +163,22 @@ foreach y {14.05 20.15 30.25} {
 # StrongARM latch, the right half a mirror image of the left. Input pair M1, M2,
 # cross pairs M3, M4 and M5, M6, resets M7, M8 on the outputs and M9, M10 on X, Y
 puts "sense_core: latch"
+set cross 6.0
+set pair 9.85
 rect nwell -$half 0.0 $half 3.4
 tap nsd nsc -3.9 0.2 3.9 0.7
 foreach {side orient sign} {left 0 -1 right h 1} {
     device pfet_01v8 reset_out_$side [expr {3.35 * $sign}] 2.1 $orient w 0.42 l 0.15 nf 1 guard 0 botc 0
-    device pfet_01v8 cross_p_$side [expr {2.0 * $sign}] 2.1 $orient w 2 l 0.15 nf 1 guard 0 botc 0
+    device pfet_01v8 cross_p_$side [expr {2.0 * $sign}] 2.47 $orient w 1.26 l 0.15 nf 1 guard 0 botc 0
     device pfet_01v8 reset_mid_$side [expr {0.75 * $sign}] 2.1 $orient w 0.42 l 0.15 nf 1 guard 0 botc 0
-    device nfet_01v8_lvt cross_n_$side [expr {2.0 * $sign}] 6.5 $orient w 2.5 l 0.15 nf 2 guard 0
-    device nfet_01v8_lvt pair_$side [expr {2.0 * $sign}] 11.0 $orient w 4 l 0.25 nf 2 guard 0
+    device nfet_01v8_lvt cross_n_$side [expr {2.0 * $sign}] $cross $orient w 1.5 l 0.15 nf 2 guard 0
+    device nfet_01v8_lvt pair_$side [expr {2.0 * $sign}] $pair $orient w 4 l 0.25 nf 2 guard 0
 }
-device nfet_01v8 clocked_tail 0 11.0 0 w 2 l 0.15 nf 2 guard 0
+device nfet_01v8 clocked_tail 0 $pair 0 w 2 l 0.15 nf 2 guard 0
 
 # PMOS sources down to the VDD rail, and the rail up to metal 4
 both m1 3.455 0.5 3.685 1.9
-both m1 1.665 0.5 1.895 1.1
+both m1 1.665 0.5 1.895 1.9
 both m1 0.415 0.5 0.645 1.9
 foreach x {-3.45 3.45} {
     stack3 $x 0.45
@@ -187,20 +189,13 @@ rect m2 -3.48 2.5 3.48 2.76
 foreach x {-3.35 -0.75 0.75 3.35} {
     via1 $x 2.63
 }
-foreach y {3.55 4.95} {
-    rect m2 -3.59 [expr {$y - 0.13}] 3.59 [expr {$y + 0.13}]
-    foreach x {-3.45 3.45} {
-        via2 $x $y
-        via3 $x $y
-    }
-}
 
 # OUTN on the left and OUTP on the right: resets, PMOS and NMOS drains
 both m1 2.105 1.89 3.245 2.31
-both m1 2.57 1.985 2.83 5.9
-both m2 1.52 5.77 2.83 6.03
-foreach x {-2.7 -2.48 -1.52 1.52 2.48 2.7} {
-    via1 $x 5.9
+both m1 2.57 1.985 2.83 5.63
+both m2 1.39 5.37 2.83 5.63
+foreach x {-2.7 -1.52 1.52 2.7} {
+    via1 $x 5.5
 }
 
 # Outputs down to the bottom edge on metal 3
@@ -209,60 +204,77 @@ foreach x {-2.7 2.7} {
 }
 both m3 2.55 0.0 2.85 2.1
 
-# Cross-coupled gates, one column a side from the NMOS to the PMOS gate. The
-# two jumpers cross the axis between VDD shields, one on each side at the same
-# distance, which keeps CLK off them and loads OUTP and OUTN alike.
-both m1 1.855 3.305 2.385 5.09
-rect m2 -2.83 3.87 2.25 4.13
-via1v -2.7 4.0
-via1 2.12 4.0
-rect m2 -2.25 4.37 2.83 4.63
-via1v 2.7 4.5
-via1 -2.12 4.5
+# Cross-coupled gates, one metal 1 column a side from the PMOS to the NMOS gate
+both m1 1.955 3.305 2.275 5.09
 both poly 1.595 4.81 2.405 5.14
 
-# X and Y from the input pair to the cross pair and on to the resets
-both m2 1.87 7.1 2.13 10.0
-both m2 0.84 6.97 2.13 7.23
+# Jumpers between the outputs and the opposite gates. OUTN runs on the lower
+# track left of the axis and on the upper track right of it, OUTP the mirror
+# image, so both see the same length of each track and CLK below them alike.
+# They cross on metal 1 at two levels between the tracks (OUTN lower), and each
+# rises to the upper track on metal 2 beside the axis.
+set low_track 3.5
+set high_track 4.3
+foreach {sign level} {1 3.7 -1 4.12} {
+    set near [expr {0.3 * $sign}]
+    set far [expr {-0.8 * $sign}]
+    rect m2 [expr {min(-2.83 * $sign, $far + 0.13 * $sign)}] [expr {$low_track - 0.13}] \
+        [expr {max(-2.83 * $sign, $far + 0.13 * $sign)}] [expr {$low_track + 0.13}]
+    via1 [expr {-2.7 * $sign}] $low_track
+    via1 $far $low_track
+    rect m1 [expr {$far - 0.115}] $low_track [expr {$far + 0.115}] [expr {$level + 0.115}]
+    rect m1 [expr {min($far, $near) - 0.115}] [expr {$level - 0.115}] \
+        [expr {max($far, $near) + 0.115}] [expr {$level + 0.115}]
+    via1 $near $level
+    rect m2 [expr {$near - 0.13}] 3.57 [expr {$near + 0.13}] [expr {$high_track + 0.13}]
+    rect m2 [expr {min($near - 0.13 * $sign, 2.25 * $sign)}] [expr {$high_track - 0.13}] \
+        [expr {max($near - 0.13 * $sign, 2.25 * $sign)}] [expr {$high_track + 0.13}]
+    via1 [expr {2.12 * $sign}] $high_track
+}
+
+# X and Y from the cross pair sources up to the input pair drains, and across
+# to the resets on metal 3
+both m2 1.87 6.42 2.13 8.18
+both m2 0.84 6.42 2.13 6.68
 foreach x {-2.0 2.0} {
-    via1 $x 7.1
-    via1 $x 10.0
+    via1 $x 6.55
+    via1 $x 8.05
 }
 foreach x {-0.97 0.97} {
-    via2 $x 7.1
+    via2 $x 6.55
     stack $x 2.1
 }
-both m3 0.82 2.1 1.12 7.1
+both m3 0.82 2.1 1.12 6.55
 
 # T from the input pair to the clocked tail
-rect m2 -2.54 11.47 2.54 11.73
-foreach x {-2.54 -1.46 0.0 1.46 2.54} {
-    via1 $x 11.6
+set track [expr {$pair + 0.6}]
+rect m2 -2.61 [expr {$track - 0.13}] 2.61 [expr {$track + 0.13}]
+foreach x {-2.48 -1.52 0.0 1.52 2.48} {
+    via1 $x $track
 }
 
-# Clocked tail sources up to the VSS rail
-both m2 0.35 10.27 1.13 10.53
-foreach x {-1.0 -0.48 0.48 1.0} {
-    via1 $x 10.4
-}
-both m1 0.885 10.27 1.115 13.9
+# Clocked tail sources up to the VSS rail, stepped out past the gate contact
+# at the top of the tail
+both m1 0.365 [expr {$pair + 0.75}] 0.76 [expr {$pair + 1.0}]
+both m1 0.53 [expr {$pair + 0.75}] 0.76 13.9
 
 # Gate bars of the input pair and the clocked tail. The tail gets a bar at its
 # unused end too, so that its gate is symmetric about the axis.
-both poly 1.565 13.11 2.435 13.44
-gatebar 0.0 9.725 0.405
-gatebar 0.0 12.275 0.405
+set latch_gates [expr {$pair + 2.275}]
+both poly 1.565 [expr {$latch_gates - 0.165}] 2.435 [expr {$latch_gates + 0.165}]
+gatebar 0.0 [expr {$pair - 1.275}] 0.405
+gatebar 0.0 [expr {$pair + 1.275}] 0.405
 
 # Unused gate contacts at the far ends of the cross pair and the input pair
-foreach {x y1 y2} {1.76 7.91 8.21 2.27 8.54 8.84} {
+foreach {x y1 y2} [list 1.76 6.91 7.21 2.27 [expr {$pair - 2.46}] [expr {$pair - 2.16}]] {
     padfill -$x $y1 $y2
     padfill $x $y1 $y2
 }
 
 # CLK up the axis from the bottom edge
-rect m3 -0.15 0.0 0.15 9.725
+rect m3 -0.15 0.0 0.15 [expr {$pair - 1.275}]
 via2 0.0 2.63
-stack 0.0 9.725
+stack 0.0 [expr {$pair - 1.275}]
 
 # Preamp tail: the enable inverter M8, M7, the reservoir M5, the discharge M6,
 # the tail source M3 and its switch M4, all on the axis
@@ -431,14 +443,14 @@ foreach {net y x1 x2} [list INP [expr {$middle + 0.3}] 1.05 -0.45 INN [expr {$mi
 rect m3 -0.15 28.7 0.15 $upper
 
 # PO and PN risers from the loads down to the latch inputs
-both m3 1.75 13.275 2.05 41.9
+both m3 1.75 $latch_gates 2.05 41.9
 foreach x {-1.9 1.9} {
-    via2 $x 13.275
+    via2 $x $latch_gates
 }
 foreach x {-1.73 1.73} {
-    via1 $x 13.275
+    via1 $x $latch_gates
 }
-both m2 1.6 13.145 2.04 13.405
+both m2 1.6 [expr {$latch_gates - 0.13}] 2.04 [expr {$latch_gates + 0.13}]
 
 # R_D pair between dummy units, R2 (PO) left and R1 (PN) right of the axis
 puts "sense_core: loads"
