@@ -6,42 +6,56 @@ import os
 import re
 import sys
 import time
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from .measure import sample
+from .measure import MeasureError, cross, sample
 from .spice import Session, SpiceError
+from .stimulus import DOUT_LOAD, DRIVERS, PERIOD, ROWS, SOURCE_OHMS, Timing, checkerboard_bit
 
 ROOT = Path(__file__).resolve().parents[1]
+COLUMN = ROOT / "netlist/column.spice"
 
-# Search range and resolution of the split, in volts
+# Search range and resolution of the split at SAE, in volts
 SEARCH_V = 0.06
 RESOLUTION_V = 1e-4
 
-# Cycle, in seconds: each value is the midpoint of a source edge
-EDGE = 100e-12
+# A latch that is still resolving this close to the flip point is metastable
+METASTABLE_V = 0.5e-3
+
+# Cycle of the column, each time the midpoint of a source edge. PRE_B is low
+# from time zero, so every sample starts as the first read after power-up.
+TIMING = Timing()
+EDGE = TIMING.edge
 PRECHARGE_END = 1.0e-9
-SAE_RISE = PRECHARGE_END + 0.2e-9 + 0.35e-9
-# The latch gets 1.4 ns, because near the flip point at ss_cold it takes up to
-# 1 ns to decide. The decision is read where SAE's source starts to fall.
-DECIDE_BY = SAE_RISE + 1.4e-9
-SAE_FALL = DECIDE_BY + EDGE / 2
-# PRE_B falls 2 ns after SAE, because CLK follows SAE through the strobe
-# replica and the latch, SO and SOB are back high only 1.55 ns after it at
-# ss_cold (0.8 ns at ff_hot). DOUT is read again at the end.
-PRECHARGE_START = SAE_FALL + 2.0e-9
+WORD_LINE = PRECHARGE_END + TIMING.pre_to_wl
+SAE_RISE = WORD_LINE + TIMING.t_ws - TIMING.sae_lead
+SAE_FALL = SAE_RISE + TIMING.sae_width
+PRECHARGE_START = PRECHARGE_END + PERIOD - TIMING.precharge
 END = PRECHARGE_START + 0.3e-9
 
-# Largest time step: 10 ps still gave the same offsets as 2 ps, 20 ps did not
+# The latch must decide within the SAE pulse, so the decision is read where
+# SAE's source starts to fall
+DECIDE_BY = SAE_FALL - EDGE / 2
+
+# The split is placed by a current drawn from one line from the word-line time
+# until SAE's source starts to rise, with edges of half a pin edge. Nothing
+# drives either line after that.
+DRAW_EDGE = EDGE / 2
+DRAW_START = WORD_LINE - DRAW_EDGE / 2
+DRAW_STOP = SAE_RISE - EDGE / 2
+DRAW_FLAT = DRAW_STOP - DRAW_START - 2 * DRAW_EDGE
+
+# Charge drawn for each volt asked of the search, about the read line's
+# capacitance before the preamp turns on. The split is measured, so this only
+# scales the search.
+CHARGE_PER_VOLT = 50e-15
+
+# Largest time step: 5 ps gave offsets within 0.03 mV of 2.5 ps, and 10 ps
+# moved them by 0.1 mV
 STEP = 5e-12
-
-# Source resistance of the control drivers' inputs, and of the split sources
-SOURCE_OHMS = 1000
-SPLIT_OHMS = 100
-
-# Estimated load of each bitline behind the mux: 16 cells and their wire
-BITLINE_CAP = "20f"
 
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -62,6 +76,17 @@ PROBES = {
     "dout": "v(dout)",
 }
 
+# Nets that the split and the lines' drop are read from
+LINE_PROBES = {
+    "sl": "v(sl)",
+    "slb": "v(slb)",
+    "sae": "v(sae)",
+    "strobe": "v(xsa.clk)",
+}
+
+# Lines whose wire loads the column netlist gives
+WIRED_LINES = ("bl0", "blb0", "bl1", "blb1", "sl", "slb")
+
 # A net within this fraction of VDD of a supply sits at that rail
 RAIL = 0.1
 
@@ -74,41 +99,147 @@ class OffsetError(Exception):
     pass
 
 
-def bisect(decide, low, high, resolution, report=None):
-    """Bracket of the split at which decide(split) turns from 0 at low to 1 at high.
+@dataclass(frozen=True)
+class Trial:
+    """One read: the search's level, the latch's bit (None while it resolves),
+    the SL - SLB split as SAE rises and at the strobe, and the fall of the
+    lines' common mode between the two."""
+    level: float
+    bit: object
+    split: float
+    strobe_split: float = 0.0
+    drop: float = 0.0
 
-    decide returns None where the latch stays balanced, which marks the flip
-    point itself, so the bracket closes there.
+
+@dataclass
+class Search:
+    """Flip point and metastable window of one sample, with the reads that bound them."""
+    offset: float
+    window: float
+    low: Trial
+    high: Trial
+    bottom: Trial
+    top: Trial
+    resolving: list = field(default_factory=list)
+    runs: int = 0
+
+    @property
+    def drop(self):
+        """Common-mode drop from SAE to the strobe next to the flip point."""
+        return (self.low.drop + self.high.drop) / 2
+
+    @property
+    def kept(self):
+        """Share of the split at SAE that is left at the strobe, over the whole range."""
+        return ((self.top.strobe_split - self.bottom.strobe_split)
+                / (self.top.split - self.bottom.split))
+
+
+def millivolts(value):
+    return f"{value * 1e3:+.3f} mV"
+
+
+def search(decide, span=SEARCH_V, resolution=RESOLUTION_V, metastable=METASTABLE_V,
+           report=None):
+    """Flip point of decide(level), which returns a Trial, bisected on the
+    measured split to resolution.
+
+    A read still resolving marks the metastable window, whose two edges are
+    bisected in turn, and the flip point is taken at the window's middle.
     """
-    if not high > low:
-        raise ValueError(f"empty search range {low} to {high}")
-    if resolution <= 0:
+    if not span > 0:
+        raise ValueError(f"empty search range {span}")
+    if not resolution > 0:
         raise ValueError("resolution must be positive")
+    runs = 0
+
+    def read(level):
+        nonlocal runs
+        runs += 1
+        return decide(level)
 
     # Check that the decision flips inside the range
-    ends = {}
-    for split, name in ((low, "bottom"), (high, "top")):
-        ends[name] = decide(split)
-        if ends[name] is None:
-            raise OffsetError(f"no decision at the {name} of the range, {split * 1e3:+.2f} mV")
-    if ends["bottom"]:
-        raise OffsetError(f"the decision is already 1 at {low * 1e3:+.2f} mV")
-    if not ends["top"]:
-        raise OffsetError(f"the decision is still 0 at {high * 1e3:+.2f} mV")
+    bottom, top = read(-span), read(span)
+    for trial, name, bit in ((bottom, "bottom", 0), (top, "top", 1)):
+        if trial.bit is None:
+            raise OffsetError(f"no decision at the {name} of the range, {millivolts(trial.split)}")
+        if trial.bit != bit:
+            raise OffsetError(f"the decision is {trial.bit} at the {name} of the range, "
+                              f"{millivolts(trial.split)}")
+    if not top.split > bottom.split:
+        raise OffsetError(f"the split at SAE does not follow the drawn charge "
+                          f"({millivolts(bottom.split)} at the bottom, "
+                          f"{millivolts(top.split)} at the top)")
 
-    # Halve the bracket until it is narrower than the resolution
-    while high - low > resolution:
-        middle = (low + high) / 2
-        bit = decide(middle)
-        if bit is None:
-            low = high = middle
-        elif bit:
+    def between(trial, low, high):
+        if not low.split < trial.split < high.split:
+            raise OffsetError(f"the split at SAE is {millivolts(trial.split)} between reads "
+                              f"at {millivolts(low.split)} and {millivolts(high.split)}")
+        return trial
+
+    # Halve the bracket until it is narrower than the resolution or a read resolves
+    low, high, middle = bottom, top, None
+    while high.split - low.split > resolution:
+        middle = between(read((low.level + high.level) / 2), low, high)
+        if middle.bit is None:
+            break
+        if middle.bit:
             high = middle
         else:
             low = middle
+        middle = None
         if report:
-            report(low, high)
-    return low, high
+            report(low.split, high.split)
+
+    if middle is None:
+        flip, window, resolving = (low.split + high.split) / 2, 0.0, []
+    else:
+        # Bisect each edge of the metastable window
+        lower = upper = middle
+        resolving = [middle]
+        while lower.split - low.split > resolution:
+            trial = between(read((low.level + lower.level) / 2), low, lower)
+            if trial.bit == 1:
+                raise OffsetError(f"the latch read 1 at {millivolts(trial.split)}, below a read "
+                                  f"still resolving at {millivolts(lower.split)}")
+            if trial.bit is None:
+                lower = trial
+                resolving.append(trial)
+            else:
+                low = trial
+        while high.split - upper.split > resolution:
+            trial = between(read((upper.level + high.level) / 2), upper, high)
+            if trial.bit == 0:
+                raise OffsetError(f"the latch read 0 at {millivolts(trial.split)}, above a read "
+                                  f"still resolving at {millivolts(upper.split)}")
+            if trial.bit is None:
+                upper = trial
+                resolving.append(trial)
+            else:
+                high = trial
+        edges = (low.split + lower.split) / 2, (upper.split + high.split) / 2
+        flip, window = sum(edges) / 2, edges[1] - edges[0]
+        if report:
+            report(low.split, high.split)
+
+        # Fail a latch that resolves too far from the flip point
+        farthest = max(resolving, key=lambda trial: abs(trial.split - flip))
+        if abs(farthest.split - flip) > metastable:
+            raise OffsetError(f"the latch is still resolving at {millivolts(farthest.split)}, "
+                              f"{abs(farthest.split - flip) * 1e3:.3f} mV from the flip point "
+                              f"at {millivolts(flip)}")
+
+    # Read both ends of the bracket again: a redrawn sample or a noisy decision shows here
+    for trial in (low, high):
+        again = read(trial.level)
+        if again.bit != trial.bit:
+            raise OffsetError(f"the decision at {millivolts(trial.split)} changed on a second "
+                              f"run (read {trial.bit}, then {again.bit})")
+        if abs(again.split - trial.split) > resolution / 10:
+            raise OffsetError(f"the split at SAE changed on a second run, from "
+                              f"{millivolts(trial.split)} to {millivolts(again.split)}")
+
+    return Search(flip, window, low, high, bottom, top, resolving, runs)
 
 
 def voltage(levels, net):
@@ -161,9 +292,14 @@ def classify(now, before):
     if latch["lp"] == latch["ln"] == "low":
         raise OffsetError(f"LP and LN both low ({voltage(now, 'lp'):.3f} V, "
                           f"{voltage(now, 'ln'):.3f} V)")
+
+    # Take the bit from the side at the low rail once the other is above half
+    # VDD. The high side's pull-up recovers slowly at ss_cold, after the buffers
+    # have switched.
     bit = None
-    if None not in latch.values():
-        bit = int(latch["ln"] == "low")
+    for low, high, value in (("ln", "lp", 1), ("lp", "ln", 0)):
+        if latch[low] == "low" and voltage(now, high) > vdd / 2:
+            bit = value
 
     # Fail an output stage that does not follow a latch output at a rail. Only a
     # buffer still moving towards the rail of a latch output that has just
@@ -185,8 +321,9 @@ def classify(now, before):
             f"{output.upper()} at {voltage(now, output):.3f} V while {net.upper()} {reason}, "
             "so the output stage does not follow the latch", bit)
 
-    # Call the latch resolving until both sides and both buffers have settled
-    if bit is None or outputs["so"] != latch["lp"] or outputs["sob"] != latch["ln"]:
+    # Call the latch resolving until both buffers have switched
+    switched = (outputs["sob"], outputs["so"]) == (("low", "high") if bit else ("high", "low"))
+    if bit is None or not switched:
         return None
     return bit
 
@@ -206,12 +343,16 @@ def judge(decision, reset, before):
         faults.append(str(error))
         bit = error.bit
 
-    # Check DOUT against the decision
+    # Check DOUT against the decision. A late decision leaves DOUT on its way,
+    # which is excused here because the end of the cycle checks it again.
     vdd = voltage(decision, "vdd")
     if bit is not None:
         dout = voltage(decision, "dout")
-        if int(dout > vdd / 2) != bit:
-            faults.append(f"DOUT at {dout:.3f} V disagrees with the latch's {bit}")
+        target = vdd if bit else 0.0
+        moving = abs(dout - target) < abs(voltage(before, "dout") - target)
+        if int(dout > vdd / 2) != bit and not moving:
+            faults.append(f"DOUT at {dout:.3f} V disagrees with the latch's {bit} and is not "
+                          f"moving towards it")
 
     # Check that the latch and its buffers reset
     vdd = voltage(reset, "vdd")
@@ -234,11 +375,25 @@ def judge(decision, reset, before):
     return bit
 
 
-def levels_at(time, waves, instant):
-    """Levels of every wave at one instant, interpolated between time points."""
+def checked_time(time):
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or len(time) < 2 or not np.all(np.diff(time) > 0):
         raise OffsetError("the time vector is not a rising series")
+    return time
+
+
+def checked_wave(time, net, wave):
+    wave = np.asarray(wave, dtype=float)
+    if wave.shape != time.shape:
+        raise OffsetError(f"{net.upper()} holds {len(wave)} points against {len(time)} times")
+    if not np.all(np.isfinite(wave)):
+        raise OffsetError(f"{net.upper()} holds a value that is not finite")
+    return wave
+
+
+def levels_at(time, waves, instant):
+    """Levels of every wave at one instant, interpolated between time points."""
+    time = checked_time(time)
     if not time[0] <= instant <= time[-1] * (1 + 1e-9):
         raise OffsetError(f"the run ends at {time[-1] * 1e9:.3f} ns, before "
                           f"{instant * 1e9:.3f} ns")
@@ -251,6 +406,32 @@ def levels_at(time, waves, instant):
                               f"{len(time)} times")
         levels[net] = float(sample(time, wave, [instant])[0])
     return levels
+
+
+def lines_at(time, waves, vdd, decide_by=None):
+    """Split as SAE rises and at the strobe, and the drop of the lines' common
+    mode between the two, from SL, SLB, SAE and the strobe (each at VDD/2)."""
+    time = checked_time(time)
+    if not vdd > 0:
+        raise OffsetError(f"VDD level is {vdd}")
+    for net in ("sl", "slb", "sae", "strobe"):
+        if net not in waves:
+            raise OffsetError(f"no wave of {net.upper()}")
+    sl, slb, sae, strobe = (checked_wave(time, net, waves[net])
+                            for net in ("sl", "slb", "sae", "strobe"))
+
+    # Find SAE rising and the strobe after it, both before the decision
+    try:
+        sae_at = cross(time, sae, vdd / 2, "rise", before=decide_by, name="SAE")
+        strobe_at = cross(time, strobe, vdd / 2, "rise", after=sae_at, before=decide_by,
+                          name="the latch strobe")
+    except MeasureError as error:
+        raise OffsetError(str(error)) from None
+
+    high, low = sample(time, sl, [sae_at, strobe_at]), sample(time, slb, [sae_at, strobe_at])
+    split = high - low
+    common = (high + low) / 2
+    return float(split[0]), float(split[1]), float(common[0] - common[1])
 
 
 def complement_source(initial, changes, vdd="{vdd}"):
@@ -266,8 +447,9 @@ def complement_source(initial, changes, vdd="{vdd}"):
     return "PWL(" + " ".join(f"{t} {v}" for t, v in points) + ")"
 
 
-def driver(pin, cell, initial, changes=()):
-    node = pin.lower()
+def driver(pin, node, initial, changes=()):
+    """A column pin driven by its column driver from a source through the column's resistance."""
+    cell = DRIVERS[pin][0]
     return [
         f"Vsrc_{node} src_{node} 0 {complement_source(initial, changes)}",
         f"Rsrc_{node} src_{node} in_{node} {SOURCE_OHMS}",
@@ -275,8 +457,38 @@ def driver(pin, cell, initial, changes=()):
     ]
 
 
-def deck(header, netlist, standard_cells, through_mux, sense_amp=None):
-    """Offset deck with the split sources at SL and SLB set to zero."""
+def draw(amplitude):
+    """PULSE values of a split source that draws amplitude from its bitline."""
+    values = (0.0, amplitude, DRAW_START, DRAW_EDGE, DRAW_EDGE, DRAW_FLAT, 1e-6)
+    return " ".join(f"{value:.6g}" for value in values)
+
+
+def wire_loads(text):
+    """Wire capacitance of each bitline and sense line in the column netlist, in farads."""
+    pattern = re.compile(r"^\s*c\w*\s+(?P<node>\w+)\s+vss\s+(?P<value>\S+?)f\s*$", re.IGNORECASE)
+    loads = {}
+    for line in text.splitlines():
+        match = pattern.match(line)
+        if not match or match["node"].lower() not in WIRED_LINES:
+            continue
+        node = match["node"].lower()
+        try:
+            value = float(match["value"]) * 1e-15
+        except ValueError:
+            raise OffsetError(f"wire load {line.strip()!r} is not in fF") from None
+        if node in loads:
+            raise OffsetError(f"two wire loads on {node.upper()}")
+        if not value > 0:
+            raise OffsetError(f"wire load {line.strip()!r} is not positive")
+        loads[node] = value
+    missing = [node.upper() for node in WIRED_LINES if node not in loads]
+    if missing:
+        raise OffsetError(f"no wire load on {', '.join(missing)}")
+    return loads
+
+
+def deck(header, netlist, standard_cells, wires, *, sense_amp=None):
+    """Offset deck with both split sources drawing nothing."""
     lines = [
         "assaysense offset bench",
         "* Written by python3 -m assaysense.offset",
@@ -292,44 +504,45 @@ def deck(header, netlist, standard_cells, through_mux, sense_amp=None):
         "Vvdd vdd 0 {vdd}",
         "Vvdrv vdrv 0 {vdd}",
         "",
-        "* PRE_B rises, SAE pulses, then PRE_B falls for the next precharge",
+        "* PRE_B rises and SAE pulses as in a read, then PRE_B falls for the next precharge",
     ]
-    lines += driver("PRE_B", "sky130_fd_sc_hd__inv_8", 0,
-                    [(PRECHARGE_END, 1), (PRECHARGE_START, 0)])
-    lines += driver("SAE", "sky130_fd_sc_hd__inv_2", 0, [(SAE_RISE, 1), (SAE_FALL, 0)])
+    lines += driver("PRE_B", "pre_b", 0, [(PRECHARGE_END, 1), (PRECHARGE_START, 0)])
+    lines += driver("SAE", "sae", 0, [(SAE_RISE, 1), (SAE_FALL, 0)])
+    lines += ["", "* Column 0 selected, every word line low"]
+    lines += driver("RSEL_B", "rsel_b0", 0)
+    lines += driver("RSEL_B", "rsel_b1", 1)
+    lines += driver("WL", "wl", 0)
 
-    # Drop one line below VDD, by a source that alter sets
+    lines += ["", f"* Column 0 bitlines: {ROWS} cells holding alternate data, and wire"]
+    for row in range(ROWS):
+        lines.append(f"Xcell{row} bl0 blb0 wl vdd 0 bitcell")
+    for node in WIRED_LINES:
+        lines.append(f"Cwire_{node} {node} 0 {wires[node] * 1e15:.4g}f")
+
     lines += [
         "",
-        "* Split sources, each a drop below VDD",
-        "Vdrop_sl vdd src_sl 0",
-        "Vdrop_slb vdd src_slb 0",
-        f"Rsplit_sl src_sl sl {SPLIT_OHMS}",
-        f"Rsplit_slb src_slb slb {SPLIT_OHMS}",
-    ]
-    if through_mux:
-        lines += ["", "* Precharge and read mux, column 0 selected"]
-        lines += driver("RSEL_B0", "sky130_fd_sc_hd__inv_2", 0)
-        lines += driver("RSEL_B1", "sky130_fd_sc_hd__inv_2", 1)
-        lines += [
-            "Xpre bl0 blb0 bl1 blb1 sl slb pre_b rsel_b0 rsel_b1 vdd precharge",
-        ]
-        for line in ("bl0", "blb0", "bl1", "blb1"):
-            lines.append(f"Cload_{line} {line} 0 {BITLINE_CAP}")
-    lines += [
-        "",
-        "* Sense core and output latch",
+        "* Precharge, read mux, sense amplifier and output latch",
+        "Xpre bl0 blb0 bl1 blb1 sl slb pre_b rsel_b0 rsel_b1 vdd precharge",
         "Xsa sl slb pre_b sae so sob vdd 0 sense_amp",
         "Xsr so sob dout vdd 0 sr_latch",
         "",
         "* DOUT load",
-        "Xload dout 0 0 vdrv vdrv dout_load sky130_fd_sc_hd__inv_4",
-        "Cdout dout 0 5f",
+        f"Xload dout 0 0 vdrv vdrv dout_load {DOUT_LOAD[0]}",
+        f"Cdout dout 0 {DOUT_LOAD[1]}",
         "",
-        "* Start from DOUT low, since the output latch has no reset",
+        "* Split sources, one on each bitline, set by alter before each run",
+        f"Idraw_sl bl0 0 PULSE({draw(0.0)})",
+        f"Idraw_slb blb0 0 PULSE({draw(0.0)})",
+        "",
+        "* Stored data, and DOUT low since the output latch has no reset",
+    ]
+    for row in range(ROWS):
+        high, low = ("q", "qb") if checkerboard_bit(row, 0) else ("qb", "q")
+        lines.append(f".ic v(xcell{row}.{high})={{vdd}} v(xcell{row}.{low})=0")
+    lines += [
         ".ic v(dout)=0",
         "",
-        ".save " + " ".join(PROBES.values()),
+        ".save " + " ".join(list(PROBES.values()) + list(LINE_PROBES.values())),
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -377,42 +590,36 @@ class Bench:
         self.session.load(str(deck_path))
         self.runs = 0
 
-    def decide(self, split):
-        """1 if the path reads 1 (SOB falls) with SL - SLB = split, 0 if it reads 0,
-        None if the latch is still resolving."""
-        self.session.command(f"alter Vdrop_sl dc = {max(-split, 0.0):.9f}")
-        self.session.command(f"alter Vdrop_slb dc = {max(split, 0.0):.9f}")
-        self.session.command(f"tran {STEP * 1e12:.0f}p {END * 1e9:.4f}n")
+    def decide(self, level):
+        """Trial of one read, drawing level times CHARGE_PER_VOLT from the SLB
+        side for a positive level and from the SL side for a negative one. A
+        positive split reads 1."""
+        amplitude = abs(level) * CHARGE_PER_VOLT / (DRAW_FLAT + DRAW_EDGE)
+        for side, sign in (("sl", -1), ("slb", 1)):
+            drawn = amplitude if level * sign > 0 else 0.0
+            self.session.command(f"alter @idraw_{side}[pulse] = [ {draw(drawn)} ]")
+        self.session.command(f"tran {STEP * 1e12:g}p {END * 1e9:.4f}n")
         self.runs += 1
         try:
             times = self.session.vector("time")
             waves = {net: self.session.vector(name) for net, name in PROBES.items()}
+            lines = {net: self.session.vector(name) for net, name in LINE_PROBES.items()}
         finally:
             self.session.command("destroy all")
 
-        # Read the decision, the same levels one LAG earlier, and the end of the cycle
+        # Read the lines, the decision, the same levels one LAG earlier, and the end of the cycle
         try:
             decision = levels_at(times, waves, DECIDE_BY)
             before = levels_at(times, waves, DECIDE_BY - LAG)
             reset = levels_at(times, waves, END)
-            return judge(decision, reset, before)
+            split, strobe_split, drop = lines_at(times, lines, voltage(decision, "vdd"), DECIDE_BY)
         except OffsetError as error:
-            raise OffsetError(f"{error}, at {split * 1e3:+.3f} mV") from None
-
-
-def measure(bench, search=SEARCH_V, resolution=RESOLUTION_V, progress=None):
-    # Stretch the top of the range so that no midpoint is exactly zero, where a
-    # latch with no mismatch stays balanced and never decides
-    low, high = bisect(bench.decide, -search, search * (1 + 2 ** -10), resolution, progress)
-
-    # Read just outside the bracket again: a redrawn sample or a noisy decision
-    # shows here
-    below, above = low - resolution / 2, high + resolution / 2
-    bits = bench.decide(below), bench.decide(above)
-    if bits != (0, 1):
-        raise OffsetError(f"decisions at {below * 1e3:+.3f} and {above * 1e3:+.3f} mV "
-                          f"changed on a second run (read {bits[0]} and {bits[1]})")
-    return (low + high) / 2
+            raise OffsetError(f"{error}, drawing {level * 1e3:+.3f} mV") from None
+        try:
+            bit = judge(decision, reset, before)
+        except OffsetError as error:
+            raise OffsetError(f"{error}, at {millivolts(split)} at SAE") from None
+        return Trial(level, bit, split, strobe_split, drop)
 
 
 def environment(name):
@@ -424,10 +631,9 @@ def environment(name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m assaysense.offset",
-                                     description="input-referred offset of the sense path")
-    parser.add_argument("--mux", action="store_true",
-                        help="apply the split through the precharge cell's read mux")
-    arguments = parser.parse_args(argv)
+                                     description="input-referred offset of the sense path, "
+                                                 "on floating lines")
+    parser.parse_args(argv)
 
     start = time.process_time()
     try:
@@ -436,12 +642,17 @@ def main(argv=None):
         folder = Path(environment("SIGNOFF_DIR"))
         pdk = environment("PDK_ROOT")
         standard_cells = Path(pdk) / STANDARD_CELLS
-        for path in (header, netlist, standard_cells):
+        for path in (header, netlist, standard_cells, COLUMN):
             if not Path(path).is_file():
                 raise OffsetError(f"{path} does not exist")
         netlist_text = Path(netlist).read_text()
-        if arguments.mux and not defines(netlist_text, "precharge"):
-            raise OffsetError(f"{netlist} holds no precharge subcircuit for --mux")
+        for cell in ("bitcell", "precharge", "sr_latch"):
+            if not defines(netlist_text, cell):
+                raise OffsetError(f"{netlist} holds no {cell} subcircuit")
+        if DRAW_FLAT <= 0:
+            raise OffsetError(f"t_ws of {TIMING.t_ws * 1e9:.3f} ns leaves no time "
+                              "to draw the split")
+        wires = wire_loads(COLUMN.read_text())
 
         # Take sense_amp from xschem where the netlist holds only the drawn core
         sense_amp = None
@@ -454,22 +665,27 @@ def main(argv=None):
 
         # Write the deck and load it once
         deck_path = folder / "offset.sp"
-        deck_path.write_text(deck(header, netlist, standard_cells, arguments.mux, sense_amp))
+        deck_path.write_text(deck(header, netlist, standard_cells, wires, sense_amp=sense_amp))
         with open(folder / "offset.log", "w") as log:
             bench = Bench(Session(log=log, settings=SETTINGS), deck_path)
             print(f"offset: loaded {deck_path}", file=sys.stderr)
 
             def progress(low, high):
-                print(f"offset: flips between {low * 1e3:+.3f} and {high * 1e3:+.3f} mV",
+                print(f"offset: flips between {low * 1e3:+.3f} and {high * 1e3:+.3f} mV at SAE",
                       file=sys.stderr)
 
-            offset = measure(bench, progress=progress)
+            result = search(bench.decide, report=progress)
     except (OffsetError, SpiceError, OSError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
 
-    print(f"offset: {bench.runs} transient runs", file=sys.stderr)
-    print(f"vos_mv = {offset * 1e3:.3f}")
+    print(f"offset: {result.runs} transient runs", file=sys.stderr)
+    for trial in result.resolving:
+        print(f"offset: still resolving at {trial.split * 1e3:+.3f} mV", file=sys.stderr)
+    print(f"vos_mv = {result.offset * 1e3:.3f}")
+    print(f"metastable_window_mv = {result.window * 1e3:.3f}")
+    print(f"cm_drop_mv = {result.drop * 1e3:.2f}")
+    print(f"split_kept = {result.kept:.3f}")
     print(f"cpu_s = {time.process_time() - start:.2f}")
     return 0
 

@@ -65,7 +65,7 @@ class Timing:
     pre_to_wl: float = 0.2e-9
     t_ws: float = T_WS
     sae_lead: float = 3e-12
-    sae_width: float = 1.0e-9
+    sae_width: float = 1.5e-9
     wl_after_sae: float = WL_AFTER_SAE
     write_wl_width: float = 3.6e-9
     write_hold: float = 0.3e-9
@@ -280,7 +280,7 @@ class CosimTiming:
     wl_gap: float = 2.7e-9
     t_ws: float = T_WS
     sae_lead: float = 0.016e-9
-    sae_width: float = 1.0e-9
+    sae_width: float = 1.5e-9
     wl_after_sae: float = WL_AFTER_SAE
     write_wl_hold: float = 0.5e-9
     edge: float = 100e-12

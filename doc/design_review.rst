@@ -232,3 +232,146 @@ Before the column model and the control logic were written, their plan was revie
      - Minor
      - Every Verilog file of the logic, the model and the cosimulation sets a 1 ns / 1 ps timescale, and a timescale warning fails the build.
      - logic and cosimulation builds
+
+Review of the signed-off column
+-------------------------------
+
+The column as signed off on commit ce2e41f was run on a clean clone with other sequences and seeds, its extraction was read net by net, and the sense path was driven as the column drives it. The figures in the failing cases come from the extracted core of that commit. The plan's own revision was reviewed at the same time (P1 to P6 below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The offset bench held SL and SLB through 100 ohm sources, which refill them in about 10 ps, while in the column they float. With the sources opened before SAE the lines' common mode fell 190 mV at ss_cold as the pair's gate charge was drawn, and 0.54 of a 20 mV split reached the strobe. On the same 30 samples sigma was 4.10 mV floating against 3.23 mV stiff at tt.
+     - Serious
+     - The offset is the split at the SAE pin's rise on the floating lines, placed on the precharged lines with the word line off and nothing refilling them, with the selected bitline's 16 cells, its wire, the read mux, the SL wire and the preamp's input on the lines. The sense bench places its 50 mV the same way and prints the lines' common-mode drop and the share of the split kept at the strobe.
+     - rows offset_sigma, offset_sigma_corners (and offset_sigma_stretch, printed)
+   * - T2
+     - EN ran 0.54 um from the INN gate line (0.235 fF against 0.058 fF to INP), and one cross-coupling jumper sat nearer CLK (0.431 fF to OUTP against 0.259 fF to OUTN), which gave a flip point with no mismatch of 2.05 to 3.69 mV on the extraction, and no row judged it.
+     - Serious
+     - The core is drawn again at the slice pitch with EN and CLK on the axis and mirrored routing. Every coupling of INP and INN, PO and PN, OUTP and OUTN, and X and Y to EN, to CLK and to each other matches within 1.6 % in the extraction (table below).
+     - row offset_systematic (flip point with no mismatch, within 1 mV at every corner)
+   * - T3
+     - The preamp clips, so the model's WL-to-DOUT is t_WS plus three measured delays, and a quarter of the cell current moved it 0.1 %.
+     - Serious
+     - The model is also compared on the split at SAE with the word line ended at SAE, and on SAE to DOUT at a 10 mV split on floating lines. In the model a cell current of 0.75 times moves the split error by 25 %, a line capacitance of 0.75 times by 33 %, and a doubled latch time constant moves the small-split error by 9.9 % (tests of the model bench).
+     - rows model_split and model_small_split (at most 10 % at every corner)
+   * - T4
+     - The read energy left out the charge that the column's input pins take, 0.166 pJ a read at tt.
+     - Serious
+     - A 0 V source between each driver and its pin measures the charge into the pin, which counts with the column's own supply. The word line ends 0.2 ns after SAE, and the strobe driver and the latch's cross pairs were made smaller. Ending the word line early saved only about 0.03 pJ, not the 0.2 pJ that the plan budgeted, because the PMOS read mux already stopped SL near the PMOS threshold.
+     - row read_energy, on the new bench
+   * - T5
+     - With a seed other than CI's, one ss_cold sample stopped because the latch was still resolving 50 uV from its flip point.
+     - Medium
+     - A latch still resolving within 0.5 mV of the flip point is recorded as the sample's window. A decision that changes when repeated, a stuck output stage or DOUT losing the bit through the reset still fails.
+     - pytest cases of each; offset rows at ss_cold with two seeds other than CI's
+   * - T6
+     - The drawn core, 11.2 by 62.8 um, fits no slice pitch.
+     - Serious
+     - The core is drawn again 8.2 um wide, the slice pitch, with SL and SLB entering from the top.
+     - sense_core configuration (DRC, LVS, sense_delay on the extraction)
+   * - T7
+     - The CI checkerboard ran a 2.5 ns word-line gap against the datasheet's 2.7 ns, behind a 100 ps inertial filter on all of column_ctrl's outputs.
+     - Minor
+     - The gap is 2.7 ns and every output passes unfiltered. The late edge that the filter had been hiding came from d_cosim itself (Design failures, lost and late outputs in the cosimulation), and d_cosim's delay is now longer than the checkerboard's largest step.
+     - checkerboard rows; the checkerboard prints t_WS at the pins, least and greatest
+   * - T8
+     - "WE and WSEL rise before WL" was not timed, and every order margin was taken at column_ctrl's ports, not at the column pins behind the inverters.
+     - Minor
+     - The flow bench times WE and WSEL against the strobed word line, and adds each pin inverter's delay from the kit's Liberty at the corner, with the port's slew and the pin's load and the 5 % derate. On the routed logic this showed WSEL 28 ps after WL at the slow corner, so the write window now opens with the access phase.
+     - row flow_hold (order margins counted in hold_slack_ns); pytest cases of the inverter delays
+   * - T9
+     - The access row and the model skipped the first read after power-up, the slowest read.
+     - Minor
+     - The access deck starts DOUT opposite to the first read, and the access row and the model both count it.
+     - rows access_typical, access and model_access
+   * - T10
+     - The offset bench's SAE pulse (1.45 ns) and drivers (inv_2 and inv_8) were not the column's, and three documents disagreed with the schematic.
+     - Minor
+     - The offset bench takes its pulse, drivers and timing from the column's stimulus, and the documents were corrected.
+     - offset bench; README and datasheet
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Holding the pair on between reads to avoid its kick would cost about 1.9 pJ a cycle at tt.
+     - Serious
+     - Struck. The tail stays gated by SAE and nothing draws current between reads.
+     - rows offset_sigma and offset_sigma_corners on floating lines; read_energy
+   * - P2
+     - The plan's energy budgets left out the half-selected bitline and took the pins at 0.12 pJ against 0.166 pJ measured.
+     - Serious
+     - The budget is rebuilt from measured parts, and the energy bench prints the pins by group and the preamp and bias apart.
+     - row read_energy
+   * - P3
+     - A bare replica bitline falls 107/18 times faster per cell than the read line, so the replica would time the RWL edge.
+     - Serious
+     - Open: the self-timed mode is not built (signoff/pending).
+     - none yet
+   * - P4
+     - A self-timed write would end its word line on RDONE and fire the sense amplifier.
+     - Serious
+     - Open: the self-timed mode is not built (signoff/pending).
+     - none yet
+   * - P5
+     - The least t_WS that reads right cannot test the model's read path.
+     - Serious
+     - The model is compared on the split at SAE and on SAE to DOUT at a 10 mV split (T3).
+     - rows model_split and model_small_split
+   * - P6
+     - The self-timed mode input must be reset.
+     - Minor
+     - Open: the self-timed mode is not built (signoff/pending).
+     - none yet
+
+Review of the sense path on floating lines
+------------------------------------------
+
+Before the sense path was simulated on the new floating-line benches, it was reviewed with the specification, the plan and its schematics alone, by hand and in the review's own ngspice decks of the array, the precharge cell, the sense amplifier and the output latch on their schematics, at the five corners and four crossings (ss at 1.62 V and 105 C with high passives, ff at 1.62 V and 105 C, ss at 1.62 V and -40 C with low passives, ff at 1.98 V and 105 C with high passives), with eight mismatch seeds where the offset was judged. It found no serious fault: no case read wrong, broke the offset row or broke the sense-delay row. It found the four below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Before SAE the read line carries about 50 fF in the review's deck (4 fF of bitline wire), not the plan's 107 fF, which exists only once the tail is on. A 3 sigma slow cell (55 uA) at ss, 1.62 V, 105 C with high passives gave 190 mV at SAE with t_WS 0.2 ns, where the plan's arithmetic gives about 100 mV.
+     - Medium
+     - The model takes the read line's capacitance up to SAE from a block run (72 to 74 fF with the column's estimated wires) and the capacitance of the first read apart. t_WS stays 0.2 ns: with the column's wires the split at SAE of a cell 3 sigma below its mean at that crossing is about 130 mV, scaled from the nominal cell's 182 mV by the read current (bitcell and access benches at the crossing), against the 50 mV that the sense row assumes. The replica's load is to be set from the measured capacitance when the self-timed mode is built.
+     - row model_split; the model bench prints the line capacitances
+   * - V2
+     - The first read after a long idle gets less gain, because the pair's common source floats up between reads (1.61 V after idle against 1.30 V between reads at tt). Gain at the latch gates fell to 3.40 at ff, 1.62 V, 105 C, and the offset sigma over eight seeds rose from 2.65 to 3.25 mV at tt.
+     - Medium
+     - The offset bench starts every sample from the idle state, so its rows judge the weaker read. The gain of the first read at the crossings is a project row of signoff/pending until it is mended.
+     - offset rows; signoff/pending (preamp_gain_first_read)
+   * - V3
+     - The offset budget divides the latch's offset by the gain at the latch gates, but the offset is referred to the split at SAE, from which the gain to the strobe is 2.6 to 3.4 between reads and 2.0 to 2.9 on the first read after idle.
+     - Minor
+     - The datasheet's budget divides the latch term by the gain from the split at SAE to the strobe, which the sense bench prints.
+     - datasheet's offset budget
+   * - V4
+     - At SAE the bias is 3 to 5.5 % above its settled value, so the tail current at the strobe depends on the 0.38 ns from PRE_B to SAE.
+     - Minor
+     - The model fits its preamp on the column's PRE_B-to-SAE timing, from the same pin stimulus as the column decks.
+     - model bench

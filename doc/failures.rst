@@ -117,7 +117,10 @@ Model cells that toggled or were never written
    The first model flipped a cell whenever its 1-side bitline was below the trip level, so a cell that had emptied its 0 side before a write toggled every flip time, and it never wrote a cell whose value was unknown. A cell now flips towards the lower bitline, is lost when both bitlines are below its trip level, and is written from an unknown value when the write driver pulls one line.
 
 Lost and late outputs in the cosimulation
-   In one ss_cold checkerboard run d_cosim dropped one of two changes of column_ctrl's output vector 12 ps apart (a decode glitch of rsel), so neither column was selected and one read failed. The cosimulation top now hands its outputs over only after 100 ps without a change. With wl_in 2.7 ns after the clock falls, that hold-off moved two word-line edges at ss_cold 110 ps late, to a t_WS of 0.23 ns, because another output changed just after them. The CI checkerboard keeps wl_in at 2.5 ns, where t_WS is 0.350 to 0.355 ns at every corner. The output that collides was not identified.
+   In one ss_cold checkerboard run d_cosim dropped one of two changes of column_ctrl's output vector 12 ps apart (a decode glitch of rsel), so neither column was selected and one read failed. The cosimulation top then handed its outputs over only after 100 ps without a change, which swallowed every glitch shorter than that, and with wl_in 2.7 ns after the clock falls it still moved one or two word-line edges at ss_cold. With a plain transport hand-off the WL15 edge of one read at ss_cold came 142 ps late (t_WS 0.062 ns at the pins, one read wrong), with no other output changing within 100 ps of it in the logic. The cause is in d_cosim: it posts an output exactly its delay after Icarus made it only while ngspice's step is shorter than that delay, and a longer step (the checkerboard allows 100 ps) truncates the step and posts the output up to a step late. d_cosim's delay is now 200 ps, twice the largest step, and the top hands every output over unfiltered. At ss_cold with wl_in 2.7 ns after the clock falls, t_WS at the pins is then 0.210 to 0.212 ns on every read, and no read is wrong (`signoff sim signoff/assaysense.toml checkerboard --corner ss_cold`, sense core extracted).
+
+Write enable with the word line
+   The order script timed "WE and WSEL rise before WL" against the access phase's own opening, which the outside strobe follows, and on the synthesized netlist it held by 0.84 ns. On the routed logic at the slow Liberty corner the write window opened two taps after the clock fell, 2.86 ns with the clock tree's latency, so WE reached the ports 4 ps before the strobed WL and WSEL 28 ps after it. The write window now opens with the access phase, one tap after the clock falls, and still shuts one tap after the clock rises. WE leads WL by 0.76 ns and WSEL by 0.73 ns at the pins at the slow corner, inverters included (the flow bench's timing of the routed logic).
 
 Shared node names in the transistor-level logic run
    The first checkerboard with the routed column_ctrl at transistor level gave 64 bit errors, because the logic's inputs we and din shared node names with the column's pins WE and DIN. The logic's nodes now carry a prefix, and a test checks for the clash.

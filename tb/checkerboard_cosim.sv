@@ -13,7 +13,7 @@ module checkerboard_cosim (
   localparam real WL_GAP = 2.7;
   localparam real T_WS = 0.2;
   localparam real SAE_LEAD = 0.016;
-  localparam real SAE_WIDTH = 1.0;
+  localparam real SAE_WIDTH = 1.5;
   localparam real WL_AFTER_SAE = 0.2;
   localparam real WRITE_WL_HOLD = 0.5;
 

@@ -13,7 +13,7 @@ module column_ctrl_tb;
     localparam real WL_GAP = 2.7;
     localparam real WL_WIDTH = 0.4;
     localparam real T_WS = 0.2;
-    localparam real SAE_WIDTH = 1.0;
+    localparam real SAE_WIDTH = 1.5;
 
     // Commands change this long after clk rises, inside the constraints' window
     localparam real COMMAND_DELAY = 1.0;

@@ -31,7 +31,7 @@ def test_read_cycle_order():
     assert pre_rise == pytest.approx(5 * NS)
     assert wl_rise - pre_rise == pytest.approx(0.2 * NS)
     assert sae_rise - wl_rise == pytest.approx(0.2 * NS - timing.sae_lead)
-    assert sae_fall - sae_rise == pytest.approx(1.0 * NS)
+    assert sae_fall - sae_rise == pytest.approx(1.5 * NS)
     assert wl_fall - wl_rise == pytest.approx(0.4 * NS)
     assert not changes["WE"] and not changes["WSEL0"] and not changes["WSEL1"]
     assert not changes["WL2"] and not changes["WL4"]

@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 1320 -380 0 0 {name=l357 lab=VDD}
 C {devices/lab_pin.sym} 1280 -350 0 0 {name=l358 lab=SON}
 C {devices/lab_pin.sym} 1320 -320 0 0 {name=l359 lab=SO}
 C {devices/lab_pin.sym} 1320 -350 0 0 {name=l360 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -200 0 0 {name=M24 W=2 L=0.15 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -200 0 0 {name=M24 W=1 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -230 0 0 {name=l361 lab=SO}
 C {devices/lab_pin.sym} 1280 -200 0 0 {name=l362 lab=SON}
 C {devices/lab_pin.sym} 1320 -170 0 0 {name=l363 lab=VSS}
@@ -127,13 +127,13 @@ C {devices/lab_pin.sym} 1470 -380 0 0 {name=l365 lab=VDD}
 C {devices/lab_pin.sym} 1430 -350 0 0 {name=l366 lab=SOBN}
 C {devices/lab_pin.sym} 1470 -320 0 0 {name=l367 lab=SOB}
 C {devices/lab_pin.sym} 1470 -350 0 0 {name=l368 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1450 -200 0 0 {name=M26 W=2 L=0.15 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 -200 0 0 {name=M26 W=1 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1470 -230 0 0 {name=l369 lab=SOB}
 C {devices/lab_pin.sym} 1430 -200 0 0 {name=l370 lab=SOBN}
 C {devices/lab_pin.sym} 1470 -170 0 0 {name=l371 lab=VSS}
 C {devices/lab_pin.sym} 1470 -200 0 0 {name=l372 lab=VSS}
-T {SO, SOB drivers N 2 / P 0.84: the NMOS also sinks DOUT on a falling read,
-the PMOS only restores SO and SOB after SAE falls} 1280 -130 0 0 0.15 0.15 {}
+T {SO, SOB drivers N 1 / P 0.84: they drive only the output latch's gates,
+and the PMOS only restores SO and SOB after SAE falls} 1280 -130 0 0 0.15 0.15 {}
 T {Decision flag: PRE_B low sets FLAGB, and SON or SOBN rising clears it. FLAG = not FLAGB.
 M15 to M17 keep FLAGB. The NMOS keeper's foot M17 is off while PRE_B is low, so M10 never fights it.
 M13 is 0.84 um, so FLAG cuts the tail within 0.3 ns of the decision at ss_cold.} 980 190 0 0 0.15 0.15 {}
@@ -178,8 +178,9 @@ C {devices/lab_pin.sym} 1620 550 0 0 {name=l401 lab=NK}
 C {devices/lab_pin.sym} 1580 580 0 0 {name=l402 lab=PRE_B}
 C {devices/lab_pin.sym} 1620 610 0 0 {name=l403 lab=VSS}
 C {devices/lab_pin.sym} 1620 580 0 0 {name=l404 lab=VSS}
-T {Strobe: CLK follows SAE through two 1.41 x 22.5 um high-po units (R11, R12) of the loads' width into the gate of the
-CLK inverter, a replica of R_D C_out with no separate capacitor: 145 ps at tt and 225 ps at ss_cold. The inverter's NMOS is 1 um, so
+T {Strobe: CLK follows SAE through two 0.69 x 17.3 um high-po units (R11, R12) into the gate of the
+CLK inverter, a replica of R_D C_out with no separate capacitor. At 0.69 um they give the strobe delay of
+1.41 x 22.5 um units with half the body capacitance, 0.014 pJ less a read. The inverter's NMOS is 1 um, so
 little current flows through it while RB ramps down. CLK falls slowly after SAE falls, which
 only delays the latch reset.} 1980 190 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=M29 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -187,18 +188,18 @@ C {devices/lab_pin.sym} 2020 270 0 0 {name=l405 lab=VDD}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l406 lab=SAE}
 C {devices/lab_pin.sym} 2020 330 0 0 {name=l407 lab=RA}
 C {devices/lab_pin.sym} 2020 300 0 0 {name=l408 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 450 0 0 {name=M28 W=2 L=0.15 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 450 0 0 {name=M28 W=1 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 420 0 0 {name=l409 lab=RA}
 C {devices/lab_pin.sym} 1980 450 0 0 {name=l410 lab=SAE}
 C {devices/lab_pin.sym} 2020 480 0 0 {name=l411 lab=VSS}
 C {devices/lab_pin.sym} 2020 450 0 0 {name=l412 lab=VSS}
-T {RA N 2 / P 0.84: the falling edge starts the strobe,
+T {RA N 1 / P 0.84: the falling edge starts the strobe,
 the rising one only resets it} 2040 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2150 300 0 0 {name=R11 W=1.41 L=22.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2150 300 0 0 {name=R11 W=0.69 L=17.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2150 270 0 0 {name=l413 lab=RA}
 C {devices/lab_pin.sym} 2150 330 0 0 {name=l414 lab=RM}
 C {devices/lab_pin.sym} 2130 300 0 0 {name=l415 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2250 300 0 0 {name=R12 W=1.41 L=22.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2250 300 0 0 {name=R12 W=0.69 L=17.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2250 270 0 0 {name=l416 lab=RM}
 C {devices/lab_pin.sym} 2250 330 0 0 {name=l417 lab=RB}
 C {devices/lab_pin.sym} 2230 300 0 0 {name=l418 lab=VSS}
