@@ -1,7 +1,7 @@
 assaysense read column
 ======================
 
-assaysense is one read column of an SRAM macro in SKY130. It holds 32 6T cells in 16 rows and two columns, precharges and equalizes both bitline pairs while PRE_B is low, and connects one pair through a PMOS 2:1 read mux to the sense lines SL and SLB. A resistively loaded nfet_01v8_lvt differential pair amplifies the split about four times ahead of a StrongARM latch, so the latch's own offset reaches the bitlines divided by that gain. An SR latch holds the result on DOUT until the next read. A write driver with an NMOS 2:1 write mux writes the selected cell. The control logic ``column_ctrl`` registers a command on the rising clock, precharges while the clock is high and accesses while it is low.
+assaysense is one read column of an SRAM macro in SKY130. It holds 32 6T cells in 16 rows and two columns, precharges and equalizes both bitline pairs while PRE_B is low, and connects one pair through a PMOS 2:1 read mux to the sense lines SL and SLB. A resistively loaded nfet_01v8_lvt differential pair amplifies the split ahead of a StrongARM latch, so the latch's own offset reaches the bitlines divided by the preamp's gain. An SR latch holds the result on DOUT until the next read. A write driver with an NMOS 2:1 write mux writes the selected cell. The control logic ``column_ctrl`` registers a command on the rising clock, precharges while the clock is high and accesses while it is low.
 
 The column works from 1.62 to 1.98 V and from -40 to 105 C at a 100 MHz cycle. The offset has no trim.
 
@@ -46,7 +46,7 @@ The column's own pins are below. A macro drives them through sky130_fd_sc_hd inv
      - inv_1 from 1 kohm
    * - SAE
      - in
-     - Sense enable, a pulse of about 1 ns. It turns the preamp tail on and strobes the latch after a replica of the preamp's RC.
+     - Sense enable, a pulse of 1.5 ns. It turns the preamp tail on and strobes the latch after a replica of the preamp's RC.
      - inv_4 from 1 kohm
    * - DOUT
      - out
@@ -120,13 +120,13 @@ One access takes one 10 ns clock cycle. The first half precharges, and the secon
      - at least 100 ps at every corner
      - ``column_ctrl`` guard chain, timed by the flow
    * - t_WS, WL to SAE at the pins
-     - 0.35 ns
+     - 0.2 ns
      - sae_in less wl_in, through gate paths matched within 30 ps
    * - SAE width
-     - 1.0 ns
+     - 1.5 ns
      - sae_in
    * - WL width, read
-     - 1.5 ns
+     - t_WS + 0.2 ns, so WL falls 0.2 ns after SAE rises
      - wl_in
    * - WE and WSEL around WL, write
      - open before WL rises, close after WL falls
@@ -138,7 +138,7 @@ One access takes one 10 ns clock cycle. The first half precharges, and the secon
      - 0.74 ns at tt, 0.94 ns worst (ss_cold)
      - see Results
 
-Give wl_in at least 2.7 ns after the clock falls, the time for which the flow times the routed logic at the slow corner, and sae_in 0.35 ns after wl_in, each for a fixed width. The logic testbench uses 2.7 ns. The CI checkerboard runs the synthesized netlist, which has no clock tree, with wl_in 2.5 ns after the clock falls (see Control logic). t_WS sets the bitline split at SAE, the cell's read current over the read mux's and lines' capacitance. The weakest cell in the runs, 55 uA at mean less 3 sigma at ss, 1.62 V, 105 C (bitcell bench in `make crossings` on the sources of commit 5b41480, schematic), into the 105 to 107 fF that the model bench measures on a read (bitline and SL with the preamp on), gives 180 mV at SAE, against the 50 mV that the sense bench and the sense-delay row assume. Stop the clock high (precharge), which keeps the sense bias off. A read that follows the clock's restart is the slowest (see Results).
+Give wl_in at least 2.7 ns after the clock falls, the time for which the flow times the routed logic at the slow corner, and sae_in 0.2 ns after wl_in for 1.5 ns. End a read's wl_in 0.2 ns after sae_in rises. The logic testbench and the CI checkerboard use exactly these times. t_WS sets the split at SAE, the cell's read current over the capacitance of the bitline, the read mux and SL. It is chosen so that a cell 3 sigma below its mean read current gives at least 50 mV at SAE on the floating lines at the slowest crossing, ss at 1.62 V and 105 C with high passives. There a nominal cell (76.8 uA) gives 182 mV at SAE with t_WS of 0.2 ns, and the cell at mean less 3 sigma (55 uA) about 130 mV, scaled by its read current (access and bitcell benches at that crossing, `signoff sim crossings/crossings.toml`, extracted core), so the 50 mV that the sense row assumes is met 2.6 times over. The lines carry 72 to 74 fF from WL to SAE (model bench, extracted core): the preamp's input adds most of its capacitance only once the tail is on. Stop the clock high (precharge), which keeps the sense bias off. A read that follows the clock's restart is the slowest (see Results).
 
 Results
 -------
@@ -309,16 +309,16 @@ Each block's shortest bench also ran at four crossings of the specification's ra
 Control logic
 -------------
 
-``column_ctrl`` is 89 cells after synthesis on sky130_fd_sc_hd and 104 after the stock ORFS flow, on an 80 x 80 um die. The order of the column's controls comes from two delay cells (clkdlybuf4s50_1 and dlygate4sd1_1) that the flow keeps untouched. The access phase opens one tap after the clock falls, the write window opens two taps after it falls and closes one tap after it rises, and the precharge starts two taps after the clock rises. WL and SAE are each one gate from the access phase, the outside strobe and a command held from the falling clock, so neither can change while its gate is open. The flow times every register path and each output order at the slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners with a 5 % derate. In the CI run on commit 34f04b0 its worst setup slack was 0.526 ns (slow), its worst hold slack 0.071 ns (the write window closing before the precharge starts, at fast), with register hold at least 0.334 ns, and the routed design had no violation. The testbench around the model had no failure on the RTL or on the netlist with SDF at the slow and fast corners, and the reset test no unknown output.
+``column_ctrl`` is 89 cells after synthesis on sky130_fd_sc_hd and 104 after the stock ORFS flow, on an 80 x 80 um die. The order of the column's controls comes from two delay cells (clkdlybuf4s50_1 and dlygate4sd1_1) that the flow keeps untouched. The access phase and the write window open one tap after the clock falls, the access phase closes as the clock rises and the write window one tap after it, and the precharge starts two taps after the clock rises. WL and SAE are each one gate from the access phase, the outside strobe and a command held from the falling clock, so neither can change while its gate is open. The flow times every register path and each output order at the slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners with a 5 % derate. In the CI run on commit 34f04b0 its worst setup slack was 0.526 ns (slow), its worst hold slack 0.071 ns (the write window closing before the precharge starts, at fast), with register hold at least 0.334 ns, and the routed design had no violation. The testbench around the model had no failure on the RTL or on the netlist with SDF at the slow and fast corners, and the reset test no unknown output.
 
-In CI the checkerboard rows run with ``column_ctrl`` in the loop: its synthesized netlist runs in Icarus inside ngspice (d_cosim), with the SDF of the kit's Liberty corner nearest the run's supply, and drives the column's inverters through bridges with 100 ps edges. fs_cold and sf_hot take the ss and ff Liberty, the nearest that the kit has. The logic hands its outputs to ngspice only after 100 ps without a change, because d_cosim dropped one of two output changes 12 ps apart in one run. Pulses shorter than 100 ps therefore do not reach the column in this run, and an edge can come up to 100 ps late when another output changes just after it. With wl_in 2.7 ns after the clock falls that moved two word-line edges at ss_cold by 110 ps, so the CI run keeps wl_in at 2.5 ns, where t_WS at the pins is 0.350 to 0.355 ns at every corner. ``make checkerboard-gates`` runs the same sequence with the routed netlist as the kit's cells at transistor level, where every edge is the circuit's own. At tt, on the sources of commit 34f04b0, it gave 0 bit errors of DOUT and q, with t_WS 0.340 to 0.344 ns and PRE_B to WL at least 0.651 ns at the pins, in 1049 s of CPU.
+In CI the checkerboard rows run with ``column_ctrl`` in the loop: its synthesized netlist runs in Icarus inside ngspice (d_cosim), with the SDF of the kit's Liberty corner nearest the run's supply, and drives the column's inverters through bridges with 100 ps edges. fs_cold and sf_hot take the ss and ff Liberty, the nearest that the kit has. Every output of the logic reaches the column unfiltered, 200 ps after Icarus makes it. d_cosim posts an output on time only while ngspice's step is shorter than that delay, and with a 100 ps delay one word-line edge at ss_cold came 142 ps late. ``make checkerboard-gates`` runs the same sequence with the routed netlist as the kit's cells at transistor level, where every edge is the circuit's own. At tt, on the sources of commit 34f04b0, with the timing of that commit (t_WS 0.35 ns, a 1.0 ns SAE pulse, the write window two taps after the clock fell), it gave 0 bit errors of DOUT and q, with t_WS 0.340 to 0.344 ns and PRE_B to WL at least 0.651 ns at the pins, in 1049 s of CPU. It was not run again with the present timing.
 
 Layout
 ------
 
 .. figure:: sense_core_layout.png
 
-   The drawn sense core, 11.2 x 62.8 um: the lvt pair as a two-row common-centroid array with dummies, the loads between end dummies, the latch mirrored about the pair's axis, and the tail and its switch on the axis.
+   The drawn sense core, 8.2 x 63.0 um, the slice pitch: from the top, the two loads between dummy resistors, the lvt pair as a two-by-two common-centroid array with dummies, the tail section on the axis, and the latch mirrored about the axis. SL and SLB enter at the top and EN, CLK, OUTP, OUTN and BIAS leave at the bottom.
 
 Generating the figures
 ----------------------

@@ -298,6 +298,95 @@ The column as signed off on commit ce2e41f was run on a clean clone with other s
      - The offset bench takes its pulse, drivers and timing from the column's stimulus, and the documents were corrected.
      - offset bench; README and datasheet
 
+The couplings of the matched nets in the core drawn again at the slice pitch, from its extraction (`signoff extract signoff/sense_core.toml sense_core` on the drawing of commit 1e0d5c9, capacitance only, each coupling summed over the netlist's capacitors between the two nets), are below. The pair's two halves see their mirror partner's nets: INP's coupling to PN is set against INN's to PO, and X's to OUTN against Y's to OUTP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 14 14 12
+
+   * - Matched pair
+     - Coupled to
+     - First (fF)
+     - Second (fF)
+     - Difference
+   * - INP / INN
+     - EN
+     - 0.0049
+     - 0.0050
+     - -0.6 %
+   * - INP / INN
+     - CS
+     - 1.138
+     - 1.157
+     - -1.6 %
+   * - INP / INN
+     - PN / PO
+     - 1.422
+     - 1.424
+     - -0.1 %
+   * - INP / INN
+     - each other
+     - 1.111
+     -
+     -
+   * - PO / PN
+     - EN
+     - 0.0643
+     - 0.0643
+     - 0.0 %
+   * - PO / PN
+     - CLK
+     - 0.0084
+     - 0.0084
+     - 0.0 %
+   * - PO / PN
+     - X / Y
+     - 0.2373
+     - 0.2373
+     - 0.0 %
+   * - PO / PN
+     - each other
+     - 1.119
+     -
+     -
+   * - OUTP / OUTN
+     - EN
+     - 0.0394
+     - 0.0392
+     - 0.6 %
+   * - OUTP / OUTN
+     - CLK
+     - 0.4763
+     - 0.4726
+     - 0.8 %
+   * - OUTP / OUTN
+     - Y / X
+     - 0.7203
+     - 0.7173
+     - 0.4 %
+   * - OUTP / OUTN
+     - each other
+     - 1.404
+     -
+     -
+   * - X / Y
+     - EN
+     - 0.0627
+     - 0.0627
+     - 0.0 %
+   * - X / Y
+     - CLK
+     - 0.4549
+     - 0.4547
+     - 0.0 %
+   * - X / Y
+     - each other
+     - 0.038
+     -
+     -
+
+The only coupling of a matched net that differs by more than 5 % is BIAS to INP and INN, 0 against 1.1 aF. The flip point with no mismatch is within 0.25 mV of zero at tt and ss_cold on this drawing (offset bench, samples 0).
+
 Review of the revised plan
 --------------------------
 

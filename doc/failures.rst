@@ -46,7 +46,7 @@ Strobe through a gate chain
    A NAND chain took 0.3 ns from SAE to the strobe, and a NOR gave a slow clock edge. The strobe is now one inverter, a res_high_po unit into a MOS capacitor (a replica of R_D C_out), and one inverter to CLK.
 
 Supply-dependent bias
-   A resistor into a high-current-density diode moved the tail current with the supply, and the DC gain fell below 3.3 at the cold corners. The bias now uses more current, a low-density diode and a 1:4 mirror.
+   A resistor into a high-current-density diode moved the tail current with the supply, and the DC gain fell below 3.3 at the cold corners. The bias then took more current, a low-density diode and a 1:4 mirror, which later became the 1:8 mirror of a 1 um diode into an 8 um tail.
 
 Slow bias start
    A bias started through a 35 kOhm string reached 65 % of its tail current at the strobe at ss_cold. A diode clamp on the bias node kept the tail on after the decision, and a one-shot kick reached only 93 %. The switch now sits at the foot of the string, so the string stays charged while it is off, and the tail current at the strobe is at least 99.5 % of its settled value at every corner.
@@ -61,7 +61,34 @@ Sizing runs without the HSPICE compatibility mode
    Early preamp sizing runs loaded the kit without ngbehavior=hsa, which signoff's own decks set, and gave a mirror ratio of 5.5 instead of 4 for multi-finger devices. Every size was redone with hsa, and the offset command sets ngbehavior=hsa and ng_nomodcheck itself, because a libngspice session does not read signoff's start-up file.
 
 Offset search at zero mismatch
-   A latch with no mismatch stays balanced at exactly zero split, and at ss_cold a decision near the flip point takes up to 1 ns. Bisection midpoints never land on exactly zero, a balanced latch closes the bracket at that point, and the latch gets 1.4 ns to decide.
+   A latch with no mismatch stays balanced at exactly zero split, and at ss_cold a decision near the flip point takes up to 1 ns. Bisection midpoints never land on exactly zero, and a balanced latch closes the bracket at that point.
+
+Offset found on held lines
+   The offset bench held SL and SLB through 100 ohm sources, which refilled them in about 10 ps, while in the column they float once PRE_B rises. When the tail turns on, the pair's gate charge comes from the lines, so their common mode falls 170 to 345 mV by the strobe and only 0.49 to 0.59 of a split placed at SAE is left there. On held lines the review measured 3.23 mV of sigma against 4.10 mV floating, on the same 30 samples at tt. The bench now draws a current from one bitline after PRE_B rises, with every word line off, stops it before SAE and lets both lines float, and the offset is the split at the SAE pin's rise. With the column's own drive (inv_4 on PRE_B and SAE, its timing) the sigma on the extracted core is 3.97 mV at tt over 50 samples and 4.08 mV at sf_hot over 40.
+
+Coupling asymmetry in the first drawn core
+   EN ran 0.54 um from the INN gate line, 0.235 fF against 0.058 fF to INP, and one cross-coupling jumper of the latch sat nearer CLK, 0.431 fF to OUTP against 0.259 fF to OUTN. The flip point with no mismatch was 2.05 to 3.69 mV over the five corners on the extraction, against -0.08 mV on the schematic. In the core drawn again at the slice pitch, EN and CLK run on the axis, the cross-coupling jumpers swap tracks at the axis, and every coupling of the matched nets agrees within 1.6 %. The flip point with no mismatch is -0.04 to -0.06 mV at the five corners (offset bench, extracted core).
+
+Model compared on a clipped figure
+   The preamp's output clips, so the model's WL to DOUT was t_WS plus three measured delays, and a quarter of the cell current moved it 0.1 %. The model is now also compared on the split at SAE with the word line ended at SAE, and on SAE to DOUT at a 10 mV split. At first the split missed by 13.2 % at fs_cold: the cell draws less than its full current over the word line's 50 % width, and the lines are lighter before the first SAE after power-up. The model takes the cell's turn-on delay (17 to 37 ps) from a word-line pulse through the column's driver, and the first read's line capacitance apart. The split now agrees within 4.1 to 6.7 % at the five corners.
+
+Read energy without the pins
+   The energy bench counted only the column's own VDD, while the pins take 0.166 pJ a read at tt from their drivers. With the pins counted a read cost 1.089 pJ. Ending the word line 0.2 ns after SAE saved only about 0.03 pJ, because the PMOS read mux already stopped SL near the PMOS threshold, so the plan's saving of 0.2 pJ on the selected line was not there. The latch's cross pairs went from 5 to 3 um (NMOS) and 2 to 1.26 um (PMOS), the CLK driver from 4 to 2 um, the RA and SO, SOB driver NMOS from 2 to 1 um, and the strobe replica from 1.41 x 22.5 um to 0.69 x 17.3 um units, which keep its delay with half the body capacitance. The read is 1.026 pJ at tt (extracted core), still over the limit, and signoff/pending gives the attempts.
+
+Bias foot and tail switch against the read energy
+   A 3 um bias foot switch saved 0.019 pJ a read, but the first read's tail current at the strobe fell from 0.73 to 0.53 of its settled value at fs_cold and the gain from 4.2 to 3.3 (schematic). A 2 um tail switch saved 0.016 pJ and cut the gain to 3.1 to 3.3 at the hot crossings. Both stay as they were.
+
+Metastable latch past the offset bench's window
+   With the column's 1.0 ns SAE pulse the latch at ss_cold regenerates at about 96 ps per e-fold near its flip point, so a latch 0.52 to 1.05 mV from the flip point was still resolving when SAE fell, and 3 of 120 samples at ss_cold failed the bench's 0.5 mV window. SAE is now 1.5 ns wide in every bench, the control logic's testbench and the datasheet, which gives the latch 0.5 ns more before its reset, and the window at ss_cold with no mismatch went from 0.76 mV to 0.
+
+Decision read too strictly
+   The offset bench first asked both latch outputs to be at their rails when it read the decision, but at ss_cold the high side recovers slowly (LP at 1.31 V while LN and both buffers had switched), and DOUT was still rising at the decision instant. The latch now counts as decided once one side is at the low rail, the other above VDD/2 and both buffers have switched, and a DOUT moving towards the bit is checked again at the end of the cycle.
+
+First read after idle and the drawn common source
+   On the first read after power-up the pair's common source starts from 1.61 V against 1.30 V between reads at tt, and the drawn core adds 14.8 fF of wiring to it. The gain at the strobe of that read fell from 3.5 on the schematic to 2.4 on the extraction at ss, 1.62 V, 105 C. Raising PRE_B 0.3 or 0.6 ns earlier did not help. A 3 or 4 um reservoir gave 4.1 or 4.6 on the schematic, at 0.015 pJ a read for each um. The reservoir stays 2 um, and signoff/pending keeps the first read's gain.
+
+Offset larger on the core's schematic
+   On the core's schematic the offset sigma at tt was 5.96 mV over 20 samples with seed 11, against 3.30 mV on the extraction with the same seed and samples. The pair as one 8-finger device or as one device gave the same (5.06 and 5.09 mV over 12 samples), and identical instances draw different mismatch in signoff's runs. The cause was not found. The offset rows judge the extraction.
 
 Column benches
 --------------
@@ -70,7 +97,7 @@ t_WS at the pins
    With an inv_2 on SAE, WL pin to SAE pin was 0.373 ns at tt and 0.398 ns at ss_cold, because SAE carries about 11 um of gate against 1.7 um on a word line. SAE is driven by an inv_4 and its source fires 11 ps early, which gives 0.349 to 0.352 ns at every corner.
 
 Read energy over the limit
-   The first complete column drew 1.056 pJ per read at tt against the 1.0 pJ limit, and 0.81 pJ of it was the sense amplifier (latch 122 fC, preamp 104 fC, strobe chain 67 fC, output buffers 54 fC, bias string 53 fC and flag logic 52 fC). The CLK inverter conducted through on the slow RC ramp of the strobe replica, the bias ran at 33 uA, and the output buffers and reset PMOS were larger than their loads need. The bias string now runs at about 9 uA with a 1:16 mirror, a PMOS head switch opens it at the decision, the flag is one set and clear node with a keeper, the strobe replica drives the CLK inverter gate directly with a narrow NMOS, and the buffers, reset devices and reservoir are smaller. The read is now 0.83 pJ at tt.
+   The first complete column drew 1.056 pJ per read at tt against the 1.0 pJ limit, and 0.81 pJ of it was the sense amplifier (latch 122 fC, preamp 104 fC, strobe chain 67 fC, output buffers 54 fC, bias string 53 fC and flag logic 52 fC). The CLK inverter conducted through on the slow RC ramp of the strobe replica, the bias ran at 33 uA, and the output buffers and reset PMOS were larger than their loads need. The bias string then ran at about 9 uA with a 1:16 mirror (the present design mirrors 1:8), a PMOS head switch opened it at the decision, the flag is one set and clear node with a keeper, the strobe replica drives the CLK inverter gate directly with a narrow NMOS, and the buffers, reset devices and reservoir are smaller. The read is now 0.83 pJ at tt.
 
 Two series foot switches in the bias
    Two series nfet_01v8_lvt switches at the foot of the bias string left about 0.1 V of gate overdrive at ss_cold, because of the source voltage and body effect, so the tail fell from 88 uA to 49 uA and A_eff to 4.5. The string now has a PMOS head switch gated by the flag and one 6 um lvt foot switch gated by PRE_B.
@@ -85,10 +112,25 @@ Skewed output buffers
    First-stage buffers with a high trip point read a latch still balanced at the end of the search window as a decision for both sides, and the offset bench failed on 11 of 20 samples. The first stage trips low (PMOS 1.26 um against NMOS 1.5 um).
 
 Smaller latch cross-coupled pair
-   Cross-coupled devices of 3 um and 4 um raised the offset sigma on 20 samples from 3.54 mV to 3.87 mV and 3.73 mV. They are 5 um.
+   Cross-coupled devices of 3 um and 4 um raised the offset sigma on 20 samples from 3.54 mV to 3.87 mV and 3.73 mV on the bench of that time, and the pair stayed 5 um. For the read energy the pair was tried again at 3 um against 5 um, both with seed 11 and 20 samples on the schematic: 4.07 mV against 4.02 mV. It is now 3 um, with a 1.26 um cross PMOS.
 
 Layout
 ------
+
+Core wider than the slice
+   The first drawn core was 11.2 by 62.8 um, which no slice of 8.2 um holds. It is drawn again 8.2 um wide and 63.0 um tall, with the pair as a two-by-two array of four-finger halves of 3 um fingers, the loads between dummies at the top, the tail section on the axis and the latch at the bottom.
+
+Generated devices off centre
+   The kit's generator centres a device's whole cell, so a device with gate contacts at one end only landed 0.18 um (PMOS) or 0.155 um (NMOS) off the axis. The script moves each such device back.
+
+Load heads above the pair
+   The first placement put the load heads 2 um too high, and LVS found PO and PN open.
+
+Couplings after the first redrawing
+   With the tail switch's gate contact on one side only, EN coupled 35 % more to one input. ENB and TD routed on one side of the axis gave PO and PN 0.108 against 0.383 fF to ENB, and a drain track beside the gate crossing gave INP to PO 0.157 against INN to PN 0.225 fF. When the jumpers swapped tracks, one crossed the axis on metal 2 and the other on metal 1, and OUTP and OUTN differed by 6 to 21 % to CLK, EN, BIAS and T. Each was mirrored about the axis on the same metals.
+
+Via pads against metal 1 spacing
+   The via1 metal 1 pads are wider than the 0.26 um via box, and the crossing levels of the jumpers first broke Magic's met1.2 rule. The levels and the jumpers' verticals were spread apart.
 
 RPM lost from the GDS
    A GDS that Magic wrote after `drc style drc(full)` had been loaded lacked the RPM layer over the res_high_po loads, so they extracted as generic poly resistors. The script writes the GDS before it loads the full DRC style.

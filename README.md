@@ -1,6 +1,6 @@
 # assaysense
 
-assaysense is one read column of the SRAM macro in a SKY130 microcontroller. It holds 32 custom 6T cells in 16 rows and two columns, precharges and equalizes both bitline pairs, and selects one pair through a PMOS 2:1 read mux onto the sense lines SL and SLB. A resistively loaded nfet_01v8_lvt differential pair amplifies the split about five times ahead of a StrongARM latch, so the latch's own offset is divided by that gain and a small bitline split is enough. An SR latch holds the result on DOUT until the next read. A write driver with an NMOS 2:1 write mux writes the selected cell.
+assaysense is one read column of the SRAM macro in a SKY130 microcontroller. It holds 32 custom 6T cells in 16 rows and two columns, precharges and equalizes both bitline pairs, and selects one pair through a PMOS 2:1 read mux onto the sense lines SL and SLB. A resistively loaded nfet_01v8_lvt differential pair amplifies the split ahead of a StrongARM latch, so the latch's own offset reaches the lines divided by the preamp's gain. An SR latch holds the result on DOUT until the next read. A write driver with an NMOS 2:1 write mux writes the selected cell.
 
 ```
  WL[15:0] ─────────────┐
@@ -34,7 +34,7 @@ Leaf cells are xschem schematics in `xschem/`. The sense core (`sense_core`, the
 
 A cell holds 1 when Q is high. Reading a 1 keeps BL and SL high, pulls BLB and SLB down, makes SOB fall and drives DOUT high.
 
-The drawn core is 11.2 um by 62.8 um (704 um2 in the CI run named under Results). The lvt pair is a two-row common-centroid array with a dummy at each end of each row, the two loads sit between end dummies, the latch is a mirror image about the pair's axis, and the tail, its switch and the reservoir capacitor sit on that axis. Every port and the inner nets PO and PN are labelled on metal.
+The drawn core is 8.2 um wide, the slice pitch at which eight columns abut into the 16-column macro, and 63.0 um tall. From the top down it holds the two loads between dummy resistors, the lvt pair as a two-by-two common-centroid array of four-finger halves (3/0.3 um fingers) with a dummy at each row end, the tail section (enable inverter, reservoir, tail and switch) on the vertical axis, and the StrongARM latch mirrored about that axis. SL and SLB enter at the top on metal 3, and EN, CLK, OUTP, OUTN and BIAS leave at the bottom for the rest of `sense_amp`. EN and CLK run on the axis, and every coupling of a matched pair of nets (INP and INN, PO and PN, OUTP and OUTN, the latch's X and Y) to EN, to CLK and to each other agrees within 1.6 % in the extraction (`signoff extract signoff/sense_core.toml sense_core`). Every port and the inner nets PO and PN are labelled on metal.
 
 ![sense_core layout](doc/sense_core_layout.png)
 
@@ -46,12 +46,12 @@ One access takes one 10 ns cycle of `column_ctrl`'s clock (100 MHz). The pin lev
 |---|---|---|
 | Precharge | clock high, 5 ns | PRE_B low, RSEL_B of the column to be read low |
 | Release | 0 | PRE_B rises and the sense bias turns on |
-| Word line | set by wl_in, at least 2.7 for the routed logic at the slow corner (2.5 in the CI checkerboard, whose synthesized netlist has no clock tree) | the selected WL rises, at least 100 ps after PRE_B at every corner |
-| Sense (read) | WL + t_WS, t_WS = 0.35 ns, set by sae_in | SAE rises for 1.0 ns, and the bias and tail turn off once the latch has decided |
-| Word line off (read) | WL + 1.5 | WL falls with wl_in |
-| Write | from the write window's opening to the clock's rise | WE and WSEL of the selected column rise before WL and fall after it, DIN changes only while every WL is off, and no SAE pulse reaches the column |
+| Word line | set by wl_in, at least 2.7 for the routed logic at the slow corner | the selected WL rises, at least 100 ps after PRE_B at every corner |
+| Sense (read) | WL + t_WS, t_WS = 0.2 ns, set by sae_in | SAE rises for 1.5 ns, and the bias and tail turn off once the latch has decided |
+| Word line off (read) | WL + t_WS + 0.2 | WL falls with wl_in, 0.2 ns after SAE rises |
+| Write | from the write window's opening, one delay tap after the clock falls, to one tap after the clock rises | WE and WSEL of the selected column rise before WL and fall after it, DIN changes only while every WL is off, and no SAE pulse reaches the column |
 
-PRE_B falls only after the word line has fallen. A reset holds the column in precharge with every word line, write enable and sense enable off. Stop the clock high (precharge), which keeps the sense bias off. The access, energy, sense and offset benches drive the column pins from sources with the same order (WL 0.2 ns after PRE_B); the checkerboard bench runs `column_ctrl` itself. The datasheet, `doc/datasheet.rst`, gives the pins, their timing and every result for a macro designer.
+PRE_B falls only after the word line has fallen. A reset holds the column in precharge with every word line, write enable and sense enable off. Stop the clock high (precharge), which keeps the sense bias off. t_WS comes from the split that it must give: at least 50 mV at SAE on the floating lines for a cell 3 sigma below its mean read current at the slowest crossing (ss, 1.62 V, 105 C, high passives). There the nominal cell gives 182 mV at SAE with t_WS of 0.2 ns, and a cell at 55 uA (mean less 3 sigma) against the nominal 76.8 uA about 130 mV, scaled by the read current (access and bitcell benches at that crossing, `signoff sim crossings/crossings.toml`, sense core extracted). The access, energy, sense and offset benches drive the column pins from sources with the same order (WL 0.2 ns after PRE_B); the checkerboard bench runs `column_ctrl` itself. The datasheet, `doc/datasheet.rst`, gives the pins, their timing and every result for a macro designer.
 
 ## Results
 
@@ -149,17 +149,17 @@ While you work on one bench, run it at one corner with `signoff sim signoff/assa
 
 | Bench | Kind | What it measures |
 |---|---|---|
-| `offset` | command, `python3 -m assaysense.offset` | the signed SL, SLB split at which the decision flips, by bisection to 0.1 mV inside one ngspice session per mismatch sample. Each trial lets SAE fall and the next precharge start, and fails where DOUT loses the decided bit or an output stage does not follow its latch output. A latch still resolving at the end of the window closes the bracket. |
-| `sense` | deck | SAE to DOUT with a 50 mV bitline split through the read mux, reading 1, 0, 1 and 0, so every read after the first moves DOUT. It prints the reads that end wrong, the bias gate after the decision, DOUT beyond the rails, A_eff and the preamp load current at the strobe (first read and settled), and the SAE-to-strobe, strobe-to-SO and SO-to-DOUT delays |
+| `offset` | command, `python3 -m assaysense.offset` | the signed split at SL, SLB at the SAE pin's rise at which the decision flips, by bisection to 0.1 mV inside one ngspice session per mismatch sample. The split is drawn from one precharged bitline by a current that stops before SAE, with every word line off, so both lines float on the selected pair's 16 cells, the wire, the read mux and the preamp's input, as in the column, and the pins are driven through the column's inverters with its timing. Each trial lets SAE fall and the next precharge start, and fails where DOUT loses the decided bit, an output stage does not follow its latch, or a decision changes when repeated. A latch still resolving within 0.5 mV of the flip point is recorded as the sample's metastable window. It also prints the lines' common-mode drop from SAE to the strobe and the share of the split kept at the strobe. |
+| `sense` | deck | SAE to DOUT with a 50 mV split at SAE placed on the floating lines in the same way, reading 1, 0, 1 and 0, so every read after the first moves DOUT. It prints the reads that end wrong, the bias gate after the decision, DOUT beyond the rails, A_eff and the preamp load current at the strobe (first read and settled), the lines' common-mode drop and the share of the split kept at the strobe, and the SAE-to-strobe, strobe-to-SO and SO-to-DOUT delays |
 | `capture` | deck | the shortest SOB and SO low pulse, at the pins, that the output latch keeps, by bisection inside one ngspice run, with SO and SOB driven through inv_2 and DOUT loaded as in the column |
-| `access` | deck, whole column | WL to DOUT, the worse of reading 0 and reading 1, each read following a read of the opposite value |
-| `energy` | deck, whole column | charge from the column's own VDD over one whole read cycle that follows a read, with the preamp's share taken from the drop across its loads and a replica load on its own supply |
+| `access` | deck, whole column | WL to DOUT, the worse of reading 0 and reading 1 over three reads, the first after power-up included (DOUT starts opposite to it), each later read following a read of the opposite value |
+| `energy` | deck, whole column | charge over one whole read cycle that follows a read, from the column's own VDD and into its input pins, measured by a 0 V source between each driver and its pin (only the current into the pin counts), with the pins by group and the preamp's share taken from the drop across its loads and a replica load on its own supply |
 | `checkerboard` | deck, whole column and `column_ctrl` | checkerboard and its inverse written and read on all 32 cells at 100 MHz, with `column_ctrl`'s netlist and the SDF of the nearest Liberty corner in Icarus inside ngspice (d_cosim) driving the inverters; bit errors of DOUT and q, the least DOUT margin, t_WS and the least PRE_B-to-WL separation at the pins |
 | `bitcell` | deck | write margin, read margin and read current of one cell with mismatch |
 | `noise` | deck | the preamp's gain, time constant and integrated noise from `.noise`, an estimate for the clocked path |
-| `model` | command, `python3 -m assaysense.model` | short block runs at the corner give the model's parameters (cell read current, line capacitances, preamp gain, time constant and limit, SAE-to-strobe delay, latch delay and regeneration time constant, systematic offset, output delays, write current, trip level and flip time); the whole-column access deck gives the transistors' WL to DOUT, the model replays that run's pin edges in Icarus, and the bench prints both and `access_error_pct` |
+| `model` | command, `python3 -m assaysense.model` | short block runs at the corner give the model's parameters (cell read current and turn-on delay, line capacitances, preamp gain, time constant and limit, SAE-to-strobe delay, latch delay and regeneration time constant, systematic offset, output delays, write current, trip level and flip time); the model replays the pin edges of three whole-column runs in Icarus and is compared with each: WL to DOUT (`access_error_pct`), the split at SAE with the word line ended at SAE (`split_error_pct`), and SAE to DOUT at a 10 mV split on floating lines (`small_split_error_pct`) |
 | `logic` | command, `python3 -m assaysense.logic`, no corners | the self-checking testbench of `column_ctrl` around the model (checkerboard, inverse and random data on all 32 cells, sae_in in every cycle, writes and idle cycles), on the RTL and on the netlist with SDF at the slow and fast Liberty corners, and the reset test; `failures`, `unknown_outputs` |
-| `flow` | command, `python3 -m assaysense.flow`, no corners | the ORFS flow; worst setup slack, worst hold slack including every output-order margin, route violations, and the delay cells kept |
+| `flow` | command, `python3 -m assaysense.flow`, no corners | the ORFS flow; worst setup slack, worst hold slack including every output-order margin, route violations, and the delay cells kept. The order margins between outputs are taken at the column pins: each port's arrival plus its pin inverter's delay from the kit's Liberty, at the port's slew and the pin's load, with the 5 % derate |
 
 Python with numpy and scipy reads the waveforms that the decks write and prints the figures (`assaysense/`). Its tests are in `tests/`.
 
