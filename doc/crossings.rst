@@ -37,12 +37,12 @@ The five corners of the sign-off take process, supply, temperature and passives 
      - high
      - passives against transistors (slow RC strobe, fast gates)
 
-Run them with ``make crossings``, which runs ``signoff sim crossings/crossings.toml bitcell offset sense capture access checkerboard --out build/crossings`` and prints the table. The configuration lives in ``crossings/`` so that CI, which runs every configuration in ``signoff/``, leaves it out. It takes about 4 minutes on 8 cores.
+Run them with ``make crossings``, which runs ``signoff sim crossings/crossings.toml bitcell offset sense capture access checkerboard --out build/crossings`` and prints the table. The configuration lives in ``crossings/`` so that CI, which runs every configuration in ``signoff/``, leaves it out. On floating lines the offset bench makes it much longer than the other benches (see Results).
 
 Results
 -------
 
-The figures below come from one run of ``make crossings`` on the sources of commit 5b41480, with the sense core extracted from its layout and every other cell from its schematic. The mismatch rows use signoff's default seed. Every row was met and no sample failed.
+The figures below come from one run of ``signoff sim crossings/crossings.toml bitcell offset sense capture access checkerboard -j 2 --out build/crossings`` on the sources of commit 87fd992, with the sense core extracted from its layout and every other cell from its schematic, and the checkerboard driven by ``column_ctrl`` through d_cosim. The mismatch rows use signoff's default seed. Every row was met and no sample failed. The offset bench takes 23 to 38 s of CPU a sample, so the run took about 35 minutes on two jobs while other runs shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -71,18 +71,18 @@ The figures below come from one run of ``make crossings`` on the sources of comm
      - 98.7 uA
      - 68.4 uA
      - 160 uA
-   * - Offset sigma, 20 samples (offset)
+   * - Offset sigma on floating lines, 20 samples (offset)
      - at most 6 mV
-     - 3.40 mV
-     - 3.51 mV
-     - 3.05 mV
-     - 3.87 mV
-   * - SAE to DOUT, 50 mV split (sense)
+     - 4.48 mV
+     - 3.91 mV
+     - 4.97 mV
+     - 3.37 mV
+   * - SAE to DOUT, 50 mV split at SAE on floating lines (sense)
      - at most 0.8 ns
-     - 0.564 ns
-     - 0.411 ns
-     - 0.543 ns
-     - 0.348 ns
+     - 0.606 ns
+     - 0.449 ns
+     - 0.586 ns
+     - 0.377 ns
    * - Reads wrong (sense)
      - 0
      - 0
@@ -91,23 +91,23 @@ The figures below come from one run of ``make crossings`` on the sources of comm
      - 0
    * - Bias gate after the decision (sense)
      - at most 50 mV
-     - 4.1 mV
-     - 1.2 mV
-     - 0.9 mV
-     - 1.9 mV
+     - 2.3 mV
+     - 1.3 mV
+     - 0.5 mV
+     - 2.1 mV
    * - Shortest SO or SOB pulse kept (capture)
      - at most 200 ps
      - 103 ps
      - 55 ps
      - 123 ps
      - 22 ps
-   * - WL to DOUT, whole column (access)
+   * - WL to DOUT, whole column, first read included (access)
      - at most 2.0 ns
-     - 0.894 ns
-     - 0.750 ns
-     - 0.872 ns
-     - 0.692 ns
-   * - Checkerboard bit errors (checkerboard)
+     - 0.799 ns
+     - 0.642 ns
+     - 0.785 ns
+     - 0.572 ns
+   * - Checkerboard bit errors, ``column_ctrl`` in the loop (checkerboard)
      - 0
      - 0
      - 0
@@ -125,19 +125,34 @@ The same run prints the figures below, which no row judges.
      - ss_cold_low
      - ff_hot_high
    * - A_eff at the strobe, a read that follows a read
-     - 3.73
-     - 3.44
-     - 4.40
-     - 5.09
+     - 3.62
+     - 4.23
+     - 3.57
+     - 6.43
    * - A_eff at the strobe, first read after power-up
-     - 2.64
-     - 2.35
-     - 3.54
-     - 4.54
+     - 2.52
+     - 3.15
+     - 2.83
+     - 6.00
+   * - Share of the split at SAE kept at the strobe
+     - 0.60
+     - 0.57
+     - 0.56
+     - 0.46
+   * - Lines' common-mode drop from SAE to the strobe (mV)
+     - 262
+     - 283
+     - 192
+     - 352
    * - SAE to strobe (ns)
-     - 0.232
-     - 0.167
-     - 0.214
-     - 0.160
+     - 0.245
+     - 0.186
+     - 0.229
+     - 0.179
+   * - t_WS at the pins in the checkerboard, least (ns)
+     - 0.204
+     - 0.202
+     - 0.207
+     - 0.200
 
-Note that the first read after a long idle gets less preamp gain at the strobe than the plan's 3.3 at the two hot, low-supply crossings, because the pair's common source idles high and the tail first discharges it. The offset bench starts every sample from that idle state, so its figures above include it, and they stay under 4 mV.
+The first read after power-up gets less preamp gain at the strobe than the plan's 3.3 at three of the crossings, because the pair's common source idles high and the tail first discharges it together with the drawn core's wiring on that node. signoff/pending keeps that figure with the attempts made. The offset bench starts every sample from that idle state, so its figures above include it, and they stay under the 6 mV limit but above the plan's 4.5 mV design target at ss_hot_high and ss_cold_low.
