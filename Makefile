@@ -160,8 +160,8 @@ model-check:
 	    if [ -n "$$out" ]; then echo "$$out"; exit 1; fi; echo "model-check: column_model compiles with no warning"
 
 # Make the datasheet's records, outside CI: the pair's operating point on the
-# schematic, the sense bench and noise estimate at tt, the model at the five
-# corners, and the model over supply and temperature at tt and ss
+# schematic, the sense bench, noise estimate and read energy at tt, the model at
+# the five corners, and the model over supply and temperature at tt and ss
 .PHONY: datasheet-runs datasheet
 DATASHEET_RUNS := build/datasheet
 SWEEP := --at vdd=1.62,1.8,1.98 --at temp=-40,25,105
@@ -169,6 +169,7 @@ SWEEP := --at vdd=1.62,1.8,1.98 --at temp=-40,25,105
 datasheet-runs: build
 	signoff sim datasheet/records.toml ceiling --schematic -j $(JOBS) --out $(DATASHEET_RUNS)/ceiling
 	signoff sim datasheet/records.toml sense noise --corner tt --samples 0 -j $(JOBS) --out $(DATASHEET_RUNS)/sense
+	signoff sim datasheet/records.toml energy --corner tt -j $(JOBS) --out $(DATASHEET_RUNS)/energy
 	signoff sim datasheet/records.toml model -j $(JOBS) --out $(DATASHEET_RUNS)/model
 	signoff sim datasheet/records.toml model --corner tt $(SWEEP) -j $(JOBS) --out $(DATASHEET_RUNS)/sweep_tt
 	signoff sim datasheet/records.toml model --corner ss_cold $(SWEEP) -j $(JOBS) --out $(DATASHEET_RUNS)/sweep_ss
