@@ -42,7 +42,7 @@ Run them with ``make crossings``, which runs ``signoff sim crossings/crossings.t
 Results
 -------
 
-The figures below come from one run of ``signoff sim crossings/crossings.toml bitcell offset sense capture access checkerboard -j 2 --out build/crossings`` on the sources of commit 87fd992, with the sense core extracted from its layout and every other cell from its schematic, and the checkerboard driven by ``column_ctrl`` through d_cosim. The mismatch rows use signoff's default seed. Every row was met and no sample failed. The offset bench takes 23 to 38 s of CPU a sample, so the run took about 35 minutes on two jobs while other runs shared the machine.
+The figures below come from one run of ``signoff sim crossings/crossings.toml bitcell offset sense capture access checkerboard -j 2 --out build/crossings`` on the sources of commit 468e5ee, with the sense core extracted from its layout and every other cell from its schematic, and the checkerboard driven by ``column_ctrl`` through d_cosim. The mismatch rows use signoff's default seed. Every row was met and no sample failed. The offset bench takes 23 to 38 s of CPU a sample, so the run took about 35 minutes on two jobs while other runs shared the machine.
 
 .. list-table::
    :header-rows: 1

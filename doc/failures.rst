@@ -79,7 +79,7 @@ Bias foot and tail switch against the read energy
    A 3 um bias foot switch saved 0.019 pJ a read, but the first read's tail current at the strobe fell from 0.73 to 0.53 of its settled value at fs_cold and the gain from 4.2 to 3.3 (schematic). A 2 um tail switch saved 0.016 pJ and cut the gain to 3.1 to 3.3 at the hot crossings. Both stay as they were.
 
 Metastable latch past the offset bench's window
-   With the column's 1.0 ns SAE pulse the latch at ss_cold regenerates at about 96 ps per e-fold near its flip point, so a latch 0.52 to 1.05 mV from the flip point was still resolving when SAE fell, and 3 of 120 samples at ss_cold failed the bench's 0.5 mV window. SAE is now 1.5 ns wide in every bench, the control logic's testbench and the datasheet, which gives the latch 0.5 ns more before its reset, and the window at ss_cold with no mismatch went from 0.76 mV to 0.
+   With a seed other than CI's, one ss_cold sample of the earlier offset bench stopped because its latch was still resolving 50 uV from the flip point, and the bracket's reread called that a changed decision. The bench now bisects such a sample's metastable window, records its width, and fails only a read still resolving more than 0.5 mV from the window's middle, a decision that changes when repeated, a stuck output stage or DOUT losing the bit. With the column's 1.0 ns SAE pulse the latch at ss_cold regenerates at about 96 ps per e-fold near its flip point, so a latch 0.52 to 1.05 mV from the flip point was still resolving when SAE fell, and 3 of 120 samples at ss_cold failed the bench's 0.5 mV window. SAE is now 1.5 ns wide in every bench, the control logic's testbench and the datasheet, which gives the latch 0.5 ns more before its reset, and the window at ss_cold with no mismatch went from 0.76 mV to 0.
 
 Decision read too strictly
    The offset bench first asked both latch outputs to be at their rails when it read the decision, but at ss_cold the high side recovers slowly (LP at 1.31 V while LN and both buffers had switched), and DOUT was still rising at the decision instant. The latch now counts as decided once one side is at the low rail, the other above VDD/2 and both buffers have switched, and a DOUT moving towards the bit is checked again at the end of the cycle.

@@ -55,75 +55,82 @@ PRE_B falls only after the word line has fallen. A reset holds the column in pre
 
 ## Results
 
-The figures below were made by `signoff run` inside `.ci/run` on a clean clone of commit 34f04b0 with an empty HOME, unless a table names another run. It took 16.8 minutes on 8 cores and ended SIGNOFF PASS for both configurations. A second such run on commit 5a21b5c, after the README and datasheet were written, took 16.4 minutes and also ended SIGNOFF PASS for both. In every run the sense core is its extracted layout and every other cell its schematic, with the column's estimated wire loads and the kit's models in ngspice. The model row compares `column_model` with those transistors. The logic rows come from `column_ctrl`'s RTL and its synthesized netlist in Icarus, and the flow rows from its routed netlist. The same run on the earlier commits a6802db and 2abc8c5 gave the same figures for every transistor row.
+The figures below were made by `.ci/run` on a clean clone of commit 078421e with an empty HOME, unless a table names another run. It took 29.5 minutes on 8 cores and ended SIGNOFF OPEN for `signoff/assaysense.toml`, with the read energy the only failing item (it stands in `signoff/pending`), and SIGNOFF PASS for `signoff/sense_core.toml`. In every run the sense core is its extracted layout and every other cell its schematic, with the column's estimated wire loads and the kit's models in ngspice. The model rows compare `column_model` with those transistors. The logic rows come from `column_ctrl`'s RTL and its synthesized netlist in Icarus, and the flow rows from its routed netlist. That clone had no `../shared`, so its lock check was not applicable; `signoff lock` in the checkout passes.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| Sense-path offset sigma, input-referred, untrimmed | at most 6 mV (stretch 4 mV) | 3.07 mV | tt, 50 mismatch samples |
-| Sense enable to data out, 50 mV bitline split | at most 0.8 ns | 0.607 ns | worst of five corners (ss_cold) |
-| Sense enable to data out, 50 mV bitline split, `signoff/sense_core.toml` | at most 0.8 ns | 0.613 ns | worst of five corners (ss_cold) |
-| Word line to data out, whole column | at most 1.2 ns | 0.743 ns | tt |
-| Word line to data out, whole column | at most 2.0 ns (stretch 1.5 ns) | 0.936 ns | worst of five corners (ss_cold) |
+| Sense-path offset sigma, input-referred, untrimmed, on floating lines | at most 6 mV (stretch 4 mV) | 4.42 mV | tt, 50 mismatch samples |
+| Sense enable to data out, 50 mV split at SAE on floating lines | at most 0.8 ns | 0.639 ns | worst of five corners (ss_cold) |
+| Sense enable to data out, 50 mV split, `signoff/sense_core.toml` | at most 0.8 ns | met at five corners | SIGNOFF PASS |
+| Word line to data out, whole column, first read after power-up included | at most 1.2 ns | 0.628 ns | tt |
+| Word line to data out, whole column | at most 2.0 ns (stretch 1.5 ns) | 0.837 ns | worst of five corners (ss_cold) |
 | Checkerboard and inverse, all 16 rows, 100 MHz | 0 bit errors | 0 | each of the five corners |
-| Read energy per access | at most 1.0 pJ | 0.923 pJ | tt |
-| Model's access time against the transistors | within 10 % | 1.12 % | worst of five corners (ff_hot) |
+| Read energy per access, pins counted | at most 1.0 pJ | 1.026 pJ, missed | tt |
+| Model's access time against the transistors | within 10 % | 1.84 % | worst of five corners (fs_cold) |
 | Self-checking testbench of `column_ctrl` around the model | 0 failures | 0 | RTL, and the netlist with SDF at the slow and fast Liberty corners |
 | Outputs unknown after reset | 0 | 0 | same |
-| Worst setup slack of the routed logic | at least 0 ns | 0.526 ns | slow Liberty corner, 5 % derate |
-| Worst hold slack, output order included | at least 0 ns | 0.071 ns | fast Liberty corner (write enable off before precharge on) |
+| Worst setup slack of the routed logic | at least 0 ns | 0.517 ns | slow Liberty corner, 5 % derate |
+| Worst hold slack, output order at the pins included | at least 0 ns | 0.079 ns | fast Liberty corner (write select off before precharge on) |
 | Violations after detailed routing | 0 | 0 | |
-| Offset sigma at the other corners | at most 6 mV | 3.63 mV | worst of four corners (sf_hot), 40 samples each |
+| Offset sigma at the other corners | at most 6 mV | 5.92 mV | worst of four corners (fs_cold), 40 samples each |
+| Flip point with no mismatch | within 1 mV | -0.22 to -0.25 mV | five corners |
+| Model's split at SAE against the transistors | within 10 % | 6.63 % | worst of five corners (sf_hot) |
+| Model's SAE to DOUT at a 10 mV split against the transistors | within 10 % | 2.88 % | worst of five corners (fs_cold) |
 | Reads that end with the wrong DOUT | 0 | 0 | each of the five corners |
 | Reads that end with the wrong DOUT, with mismatch | 0 | 0 | 40 samples at each of the five corners |
-| Bias gate from SAE falling to the next precharge | at most 50 mV | 3.8 mV | worst of five corners (ss_cold) |
+| Bias gate from SAE falling to the next precharge | at most 50 mV | 2.4 mV | worst of five corners (ss_cold) |
 | Shortest SO or SOB pulse that DOUT keeps | at most 200 ps | 123 ps | worst of five corners (ss_cold) |
 | Shortest SO or SOB pulse that DOUT keeps, with mismatch | at most 200 ps | 131 ps | 20 samples at ss_cold and fs_cold |
 | Bitcell write margin, mean less 3 sigma | at least 100 mV | 187 mV | fs_cold, 50 samples |
 | Bitcell read margin, mean less 3 sigma | at least 100 mV | 545 mV | worse of sf_hot and ss_cold, 50 samples |
 | Bitcell read current, mean less 3 sigma | at least 40 uA | 68.4 uA | ss_cold, 50 samples |
 
-The first thirteen rows are the specification's and the rest are the project's own. Four planted faults were caught: the dead decision flag (bias_off), the strobe resistors at twice their length (sense_delay), the read enable passed in a write (logic_bench) and the layout fault (LVS). `signoff run signoff/sense_core.toml` in the same CI run found zero DRC errors (the kit's KLayout deck and Magic's full rules), matched the layout to the schematic, and caught the planted layout fault. Its sense delays on the extracted core are 0.404, 0.613, 0.307, 0.479 and 0.365 ns at tt, ss_cold, ff_hot, fs_cold and sf_hot, against 0.372, 0.559, 0.284, 0.436 and 0.340 ns with the core's schematic, which carries no wire loads now that the core is drawn (`signoff sim signoff/sense_core.toml sense --schematic` at the five corners on commit a6802db). The extraction adds 83 fF of wiring, 14.7 fF of it on PO and 14.6 fF on PN.
+The first thirteen rows are the specification's and the rest are the project's own. Four planted faults were caught: the dead decision flag (bias_off), the strobe resistors at twice their length (sense_delay), the read enable passed in a write (logic_bench) and the layout fault (LVS). `signoff run signoff/sense_core.toml` in the same run found zero DRC errors (the kit's KLayout deck and Magic's full rules), matched the layout to the schematic, met sense_delay at the five corners on the extracted core, and caught the planted layout fault. The drawn core is 8.2 by 63.0 um (516.6 um2), and its extraction carries 92 fF of wiring, 12.6 fF of it on PO and on PN and 14.8 fF on the pair's common source.
 
-The sense, access, checkerboard, capture and model benches of the same run also print the figures below, per corner.
+The sense, access, checkerboard, energy and model benches of the same run also print the figures below, per corner.
 
 | Figure | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| SAE to DOUT, reading 0 / reading 1 (ns) | 0.395 / 0.401 | 0.595 / 0.607 | 0.301 / 0.305 | 0.473 / 0.475 | 0.355 / 0.363 |
-| SAE to latch strobe (ns) | 0.172 | 0.272 | 0.121 | 0.199 | 0.156 |
-| Strobe to SO or SOB, worse (ns) | 0.159 | 0.231 | 0.128 | 0.198 | 0.140 |
-| SO or SOB to DOUT, worse (ns) | 0.068 | 0.101 | 0.055 | 0.076 | 0.065 |
-| A_eff of the preamp at the strobe, a read that follows a read | 4.91 | 4.83 | 4.27 | 4.47 | 4.71 |
-| A_eff at the strobe, first read after power-up | 3.99 | 4.21 | 3.53 | 3.53 | 4.19 |
-| Preamp load current at the strobe, first read after power-up, over settled | 0.78 | 0.82 | 0.79 | 0.71 | 0.86 |
-| DOUT above VDD / below VSS as SO and SOB switch (mV) | 48 / 38 | 36 / 29 | 53 / 45 | 42 / 30 | 52 / 44 |
-| Shortest SOB / SO pulse that DOUT keeps (ps) | 51 / 54 | 123 / 114 | 22 / 20 | 97 / 88 | 29 / 37 |
-| Word line to data out (ns) | 0.743 | 0.936 | 0.651 | 0.809 | 0.707 |
-| Word line to data out, model (ns) | 0.735 | 0.932 | 0.644 | 0.803 | 0.701 |
-| Least DOUT margin at the read sample, checkerboard (mV) | 900 | 810 | 1002 | 810 | 990 |
-| Least PRE_B to WL separation at the pins, checkerboard with `column_ctrl` (ns) | 0.885 | 1.775 | 0.492 | 1.776 | 0.611 |
-| t_WS at the pins, checkerboard with `column_ctrl`, least / greatest (ns) | 0.350 / 0.351 | 0.352 / 0.355 | 0.350 / 0.350 | 0.350 / 0.351 | 0.350 / 0.351 |
+| SAE to DOUT, reading 0 / reading 1 (ns) | 0.423 / 0.434 | 0.621 / 0.639 | 0.331 / 0.339 | 0.500 / 0.510 | 0.383 / 0.396 |
+| SAE to latch strobe (ns) | 0.188 | 0.278 | 0.144 | 0.209 | 0.177 |
+| Strobe to SO or SOB, worse (ns) | 0.170 | 0.249 | 0.136 | 0.215 | 0.147 |
+| SO or SOB to DOUT, worse (ns) | 0.071 | 0.106 | 0.057 | 0.079 | 0.068 |
+| A_eff of the preamp at the strobe, a read that follows a read | 5.64 | 3.83 | 5.50 | 3.73 | 5.67 |
+| A_eff at the strobe, first read after power-up | 4.87 | 3.24 | 4.90 | 2.61 | 5.32 |
+| Preamp load current at the strobe, first read after power-up, over settled | 0.82 | 0.54 | 0.88 | 0.46 | 0.92 |
+| Lines' common-mode drop from SAE to the strobe (mV) | 281 | 188 | 345 | 188 | 336 |
+| Share of the split at SAE kept at the strobe | 0.49 | 0.55 | 0.50 | 0.54 | 0.49 |
+| DOUT above VDD / below VSS as SO and SOB switch (mV) | 50 / 38 | 38 / 30 | 55 / 46 | 44 / 31 | 54 / 44 |
+| Word line to data out (ns) | 0.628 | 0.837 | 0.534 | 0.710 | 0.589 |
+| Word line to data out, model (ns) | 0.621 | 0.831 | 0.529 | 0.697 | 0.582 |
+| Model's split at SAE, error (%) | 6.38 | 4.08 | 5.00 | 3.82 | 6.63 |
+| Model's SAE to DOUT at 10 mV, error (%) | 2.17 | 2.38 | 0.42 | 2.88 | 0.50 |
+| Least DOUT margin at the read sample, checkerboard (mV) | 900 | 810 | 990 | 810 | 990 |
+| Least PRE_B to WL separation at the pins, checkerboard with `column_ctrl` (ns) | 0.841 | 1.679 | 0.463 | 1.680 | 0.582 |
+| t_WS at the pins, checkerboard with `column_ctrl`, least / greatest (ns) | 0.202 / 0.203 | 0.207 / 0.209 | 0.200 / 0.202 | 0.203 / 0.204 | 0.201 / 0.203 |
 
-The first read after power-up is the slowest read at every corner, because between reads the preamp pair's common source floats up and the tail first discharges it, so that read gets less gain at the strobe. The offset bench starts every sample from that state. Of the 0.923 pJ read at tt, the preamp and its bias take 0.228 pJ. The same read on the core's schematic takes 0.821 pJ (`signoff sim signoff/assaysense.toml energy --corner tt --schematic` on the sources of commit 5b41480), so the extracted wiring of the core costs about 0.10 pJ. The SL split at the strobe is 36 to 41 mV for a 50 mV bitline split, because the preamp's input loads the sense lines. One offset sample takes about 9 s of CPU, a whole-column access or energy run about 5 s, a model run 45 s, and a 128-cycle checkerboard with `column_ctrl` in d_cosim 142 to 147 s (60 to 70 s from sources alone, because ngspice tightens its time steps with XSPICE devices). The flow bench's hold slack includes its output-order margins: PRE_B to WL at least 0.44 ns over its 100 ps, WL off 0.37 ns before WE, and the held command settled 0.25 ns before its gate opens. The flow took 75 s.
+Of the 1.026 pJ read at tt, the column's own VDD takes 0.839 pJ (0.229 of it in the preamp and its bias) and the input pins 0.187 pJ (PRE_B 0.061, SAE 0.059, RSEL_B 0.037, WL 0.027, WSEL 0.003). The read of 0 takes 0.974 pJ, because DOUT does not charge its load. The first read after power-up is the slowest read at every corner, because between reads the preamp pair's common source floats up and the tail first discharges it, so that read gets less gain at the strobe. The offset bench starts every sample from that state. One offset sample takes 22 to 34 s of CPU (median 25 s), a whole-column access or energy run about 5.5 s, a model run 79 to 101 s, a 128-cycle checkerboard with `column_ctrl` in d_cosim 143 to 159 s, and the flow 104 s.
 
-`make checkerboard-gates` ran the same checkerboard at tt with the flow's routed `column_ctrl` (113 cell instances) at transistor level in place of d_cosim, on the sources of commit 34f04b0: 0 bit errors of DOUT and q, t_WS 0.340 to 0.344 ns and PRE_B to WL at least 0.651 ns at the pins, in 1049 s of CPU.
+`make checkerboard-gates` runs the checkerboard at tt with the flow's routed `column_ctrl` at transistor level in place of d_cosim. It last ran on the sources of commit 34f04b0, with that commit's timing (t_WS 0.35 ns, a 1.0 ns SAE pulse, the write window two taps after the clock fell): 0 bit errors of DOUT and q in 1049 s of CPU. It was not run again with the present timing.
 
 ### Mismatch with other seeds
 
-The mismatch rows were run again with seeds other than CI's. No sample failed in any of these runs.
+The mismatch rows of the sense path were run again with seeds other than CI's, on the floating-line benches with the core extracted.
 
 | Run | Figure | Result |
 |---|---|---|
-| `signoff sim signoff/assaysense.toml sense offset capture --seed 4242`, commit 341f352 | offset sigma, 50 samples at tt | 4.12 mV |
-| same | offset sigma, 40 samples at each other corner | 4.16 to 4.87 mV (worst sf_hot) |
-| same | reads wrong, 40 samples at each of the five corners | 0 |
-| same | shortest pulse kept, 20 samples at ss_cold and fs_cold | 129 ps |
-| `signoff sim signoff/assaysense.toml offset --corner tt --samples 200 --seed 777`, commit 341f352 | offset sigma, 200 samples at tt | 3.48 mV |
+| `signoff sim signoff/assaysense.toml offset sense capture --seed 4242`, commit 468e5ee, stopped once its offset samples had run, with each sigma taken from the samples' printed offsets | offset sigma, 50 samples at tt | 3.85 mV |
+| same | offset sigma, 40 samples at ff_hot, ss_cold, fs_cold and sf_hot | 3.83, 5.00, 5.59 and 3.88 mV |
+| `signoff sim signoff/assaysense.toml sense capture --seed 4242`, commit 468e5ee | reads wrong, 40 samples at each of the five corners | 0 |
+| same | shortest pulse kept, 20 samples at ss_cold and fs_cold | 129 ps at most |
+| `signoff sim signoff/assaysense.toml offset --corner ss_cold --samples 40 --seed S`, seeds 4242 and 777, an earlier core and sense amplifier of this work | offset sigma at ss_cold | 4.99 and 4.44 mV, with 2 of 40 samples of seed 777 failing the 0.5 mV metastability window, which led to the 1.5 ns SAE pulse |
+| `make offset300`, signoff's default seed, commit 468e5ee | offset sigma, 300 samples at tt | 4.29 mV (mean -0.63 mV) |
 
-A 50-sample estimate of sigma scatters by about 10 %, so the stretch limit of 4 mV is met at CI's seed and at 200 samples, and missed with seed 4242.
+No sample of the runs on commit 468e5ee failed. A 50-sample estimate of sigma scatters by about 10 %. The stretch limit of 4 mV is met at tt with seed 4242 over 50 samples and missed over 300 samples with the default seed. The slow-NMOS corners fs_cold and ss_cold are the widest, 5.0 to 5.9 mV over the seeds run, inside the 6 mV row but over the plan's 4.5 mV design target: there the first read's preamp gain is lowest (A_eff 2.6 at fs_cold). A 10 um bias foot switch raised that gain to 3.7 at fs_cold (sense bench on a copy, extracted core) but added 0.046 pJ to the read, which already misses its limit, so it was not taken.
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench at four crossings of the specification's ranges that no corner holds: ss at 1.62 V and 105 C with high passives, ff at 1.62 V and 105 C, ss at 1.62 V and -40 C with low passives, and ff at 1.98 V and 105 C with high passives. Every row was met there. The worst figures were 0.564 ns SAE to DOUT and 0.894 ns WL to DOUT (both ss at 105 C), 3.87 mV offset sigma over 20 samples (ff, 1.98 V, 105 C, high passives), 55.1 uA cell read current (ss at 105 C) and 123 ps for the shortest pulse kept. `doc/crossings.rst` gives every figure and the run that made it.
+`make crossings` runs each block's shortest bench at four crossings of the specification's ranges that no corner holds: ss at 1.62 V and 105 C with high passives, ff at 1.62 V and 105 C, ss at 1.62 V and -40 C with low passives, and ff at 1.98 V and 105 C with high passives. Every row was met there on the sources of commit 468e5ee. The worst figures were 0.606 ns SAE to DOUT and 0.799 ns WL to DOUT (both ss at 105 C), 4.97 mV offset sigma over 20 samples (ss at -40 C with low passives), 55.1 uA cell read current (ss at 105 C), 123 ps for the shortest pulse kept, and no bit error in the checkerboard with `column_ctrl`. `doc/crossings.rst` gives every figure and the run that made it.
 
 ## Using it
 
@@ -165,7 +172,14 @@ Python with numpy and scipy reads the waveforms that the decks write and prints 
 
 ## Status
 
-The column is built as transistors and works at all five corners and the four crossings, with mismatch where it can fail, and with the sense core drawn and extracted. The column model, the control logic with its testbench, reset test and flow, the checkerboard driven by that logic, and the datasheet are built. Four faults are planted as patches that `signoff run` applies to a copy: a dead decision flag in `sense_amp` (caught by the bias_off row), an input-pair finger wired to the other half's output in the layout script (caught by LVS), the strobe replica resistors drawn at twice their length (the model's SAE-to-strobe delay moves, and sense_delay catches it), and a held read enable that passes sae_in in a write (caught by the logic bench). What is still open is a row of `signoff/pending`, which `make test` prints. The bias is a resistor into a diode and is not self-biased, and the column has no feedback amplifier, so no start-up or stability row applies.
+The column is built as transistors and works at all five corners and the four crossings, with mismatch where it can fail, and with the sense core drawn at the slice pitch and extracted. The column model, the control logic with its testbench, reset test and flow, the checkerboard driven by that logic, and the datasheet are built. Four faults are planted as patches that `signoff run` applies to a copy: a dead decision flag in `sense_amp` (caught by the bias_off row), two input-pair fingers wired to the other half's output in the layout script (caught by LVS), the strobe replica resistors drawn at twice their length (the model's SAE-to-strobe delay moves, and sense_delay catches it), and a held read enable that passes sae_in in a write (caught by the logic bench). The bias is a resistor into a diode and is not self-biased, and the column has no feedback amplifier, so no start-up or stability row applies.
+
+What is still open is a row of `signoff/pending`, which `make test` prints:
+
+- the read energy, 1.026 pJ at tt against the 1.0 pJ limit, after three recorded attempts;
+- the preamp's gain at the strobe on the first read after power-up, under the plan's 3.3 at fs_cold, ss_cold and three crossings (a project row, not the specification's);
+- the self-timed mode with its replica column, and the 16-column macro;
+- the drawings of every leaf but the sense core, and the column stacked and extracted by abutment, whose locked limits are copied but not yet included.
 
 ## Folders
 
