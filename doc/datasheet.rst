@@ -135,7 +135,7 @@ One access takes one 10 ns clock cycle. The first half precharges, and the secon
      - changes only while every WL is off
      - ``column_ctrl`` held command
    * - WL to DOUT
-     - 0.74 ns at tt, 0.94 ns worst (ss_cold)
+     - 0.63 ns at tt, 0.84 ns worst (ss_cold)
      - see Results
 
 Give wl_in at least 2.7 ns after the clock falls, the time for which the flow times the routed logic at the slow corner, and sae_in 0.2 ns after wl_in for 1.5 ns. End a read's wl_in 0.2 ns after sae_in rises. The logic testbench and the CI checkerboard use exactly these times. t_WS sets the split at SAE, the cell's read current over the capacitance of the bitline, the read mux and SL. It is chosen so that a cell 3 sigma below its mean read current gives at least 50 mV at SAE on the floating lines at the slowest crossing, ss at 1.62 V and 105 C with high passives. There a nominal cell (76.8 uA) gives 182 mV at SAE with t_WS of 0.2 ns, and the cell at mean less 3 sigma (55 uA) about 130 mV, scaled by its read current (access and bitcell benches at that crossing, `signoff sim crossings/crossings.toml`, extracted core), so the 50 mV that the sense row assumes is met 2.6 times over. The lines carry 72 to 74 fF from WL to SAE (model bench, extracted core): the preamp's input adds most of its capacitance only once the tail is on. Stop the clock high (precharge), which keeps the sense bias off. A read that follows the clock's restart is the slowest (see Results).
