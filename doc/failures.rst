@@ -64,7 +64,7 @@ Offset search at zero mismatch
    A latch with no mismatch stays balanced at exactly zero split, and at ss_cold a decision near the flip point takes up to 1 ns. Bisection midpoints never land on exactly zero, and a balanced latch closes the bracket at that point.
 
 Offset found on held lines
-   The offset bench held SL and SLB through 100 ohm sources, which refilled them in about 10 ps, while in the column they float once PRE_B rises. When the tail turns on, the pair's gate charge comes from the lines, so their common mode falls 170 to 345 mV by the strobe and only 0.49 to 0.59 of a split placed at SAE is left there. On held lines the review measured 3.23 mV of sigma against 4.10 mV floating, on the same 30 samples at tt. The bench now draws a current from one bitline after PRE_B rises, with every word line off, stops it before SAE and lets both lines float, and the offset is the split at the SAE pin's rise. With the column's own drive (inv_4 on PRE_B and SAE, its timing) the sigma on the extracted core is 3.97 mV at tt over 50 samples and 4.08 mV at sf_hot over 40.
+   The offset bench held SL and SLB through 100 ohm sources, which refilled them in about 10 ps, while in the column they float once PRE_B rises. When the tail turns on, the pair's gate charge comes from the lines, so their common mode falls 170 to 345 mV by the strobe and only 0.49 to 0.59 of a split placed at SAE is left there. On held lines the review measured 3.23 mV of sigma against 4.10 mV floating, on the same 30 samples at tt. The bench now draws a current from one bitline after PRE_B rises, with every word line off, stops it before SAE and lets both lines float, and the offset is the split at the SAE pin's rise. With the column's own drive (inv_4 on PRE_B and SAE, its timing) the sigma on the extracted core was 3.97 mV at tt over 50 samples and 4.08 mV at sf_hot over 40 (`signoff sim signoff/assaysense.toml offset`, default seed, on the first core drawn at the slice pitch, before its latch was slimmed); the present design's figures are in the README.
 
 Coupling asymmetry in the first drawn core
    EN ran 0.54 um from the INN gate line, 0.235 fF against 0.058 fF to INP, and one cross-coupling jumper of the latch sat nearer CLK, 0.431 fF to OUTP against 0.259 fF to OUTN. The flip point with no mismatch was 2.05 to 3.69 mV over the five corners on the extraction, against -0.08 mV on the schematic. In the core drawn again at the slice pitch, EN and CLK run on the axis, the cross-coupling jumpers swap tracks at the axis, and every coupling of the matched nets agrees within 1.6 %. The flip point with no mismatch is -0.04 to -0.06 mV at the five corners (offset bench, extracted core).
@@ -79,13 +79,13 @@ Bias foot and tail switch against the read energy
    A 3 um bias foot switch saved 0.019 pJ a read, but the first read's tail current at the strobe fell from 0.73 to 0.53 of its settled value at fs_cold and the gain from 4.2 to 3.3 (schematic). A 2 um tail switch saved 0.016 pJ and cut the gain to 3.1 to 3.3 at the hot crossings. Both stay as they were.
 
 Metastable latch past the offset bench's window
-   With a seed other than CI's, one ss_cold sample of the earlier offset bench stopped because its latch was still resolving 50 uV from the flip point, and the bracket's reread called that a changed decision. The bench now bisects such a sample's metastable window, records its width, and fails only a read still resolving more than 0.5 mV from the window's middle, a decision that changes when repeated, a stuck output stage or DOUT losing the bit. With the column's 1.0 ns SAE pulse the latch at ss_cold regenerates at about 96 ps per e-fold near its flip point, so a latch 0.52 to 1.05 mV from the flip point was still resolving when SAE fell, and 3 of 120 samples at ss_cold failed the bench's 0.5 mV window. SAE is now 1.5 ns wide in every bench, the control logic's testbench and the datasheet, which gives the latch 0.5 ns more before its reset, and the window at ss_cold with no mismatch went from 0.76 mV to 0.
+   With a seed other than CI's, one ss_cold sample of the earlier offset bench stopped because its latch was still resolving 50 uV from the flip point, and the bracket's reread called that a changed decision. The bench now bisects such a sample's metastable window, records its width, and fails only a read still resolving more than 0.5 mV from the window's middle, a decision that changes when repeated, a stuck output stage or DOUT losing the bit. With the column's 1.0 ns SAE pulse the latch at ss_cold regenerates at about 96 ps per e-fold near its flip point, so a latch 0.52 to 1.05 mV from the flip point was still resolving when SAE fell, and 3 of 120 samples at ss_cold failed the bench's 0.5 mV window (`signoff sim signoff/assaysense.toml offset --corner ss_cold --samples 40` with the default seed and seeds 4242 and 777, extracted core of that time). SAE is now 1.5 ns wide in every bench, the control logic's testbench and the datasheet, which gives the latch 0.5 ns more before its reset, and the window at ss_cold with no mismatch went from 0.76 mV to 0 (offset bench, samples 0, extracted core).
 
 Decision read too strictly
    The offset bench first asked both latch outputs to be at their rails when it read the decision, but at ss_cold the high side recovers slowly (LP at 1.31 V while LN and both buffers had switched), and DOUT was still rising at the decision instant. The latch now counts as decided once one side is at the low rail, the other above VDD/2 and both buffers have switched, and a DOUT moving towards the bit is checked again at the end of the cycle.
 
 First read after idle and the drawn common source
-   On the first read after power-up the pair's common source starts from 1.61 V against 1.30 V between reads at tt, and the drawn core adds 14.8 fF of wiring to it. The gain at the strobe of that read fell from 3.5 on the schematic to 2.4 on the extraction at ss, 1.62 V, 105 C. Raising PRE_B 0.3 or 0.6 ns earlier did not help. A 3 or 4 um reservoir gave 4.1 or 4.6 on the schematic, at 0.015 pJ a read for each um. The reservoir stays 2 um, and signoff/pending keeps the first read's gain.
+   On the first read after power-up the pair's common source starts from 1.61 V against 1.30 V between reads at tt, and the drawn core adds 14.8 fF of wiring to it. The gain at the strobe of that read fell from 3.5 on the schematic to 2.4 on the extraction at ss, 1.62 V, 105 C (sense bench at that crossing, `signoff sim` of a scratch configuration with the crossing corners). Raising PRE_B 0.3 or 0.6 ns earlier did not help. A 3 or 4 um reservoir gave 4.1 or 4.6 on the schematic, at 0.015 pJ a read for each um. The reservoir stays 2 um, and signoff/pending keeps the first read's gain.
 
 Offset larger on the core's schematic
    On the core's schematic the offset sigma at tt was 5.96 mV over 20 samples with seed 11, against 3.30 mV on the extraction with the same seed and samples. The pair as one 8-finger device or as one device gave the same (5.06 and 5.09 mV over 12 samples), and identical instances draw different mismatch in signoff's runs. The cause was not found. The offset rows judge the extraction.
