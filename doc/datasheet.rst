@@ -138,7 +138,7 @@ One access takes one 10 ns clock cycle. The first half precharges, and the secon
      - 0.63 ns at tt, 0.84 ns worst (ss_cold)
      - see Results
 
-Give wl_in at least 2.7 ns after the clock falls, the time for which the flow times the routed logic at the slow corner, and sae_in 0.2 ns after wl_in for 1.5 ns. End a read's wl_in 0.2 ns after sae_in rises. The logic testbench and the CI checkerboard use exactly these times. t_WS sets the split at SAE, the cell's read current over the capacitance of the bitline, the read mux and SL. It is chosen so that a cell 3 sigma below its mean read current gives at least 50 mV at SAE on the floating lines at the slowest crossing, ss at 1.62 V and 105 C with high passives. There a nominal cell (76.8 uA) gives 182 mV at SAE with t_WS of 0.2 ns, and the cell at mean less 3 sigma (55 uA) about 130 mV, scaled by its read current (access and bitcell benches at that crossing, `signoff sim crossings/crossings.toml`, extracted core), so the 50 mV that the sense row assumes is met 2.6 times over. The lines carry 72 to 74 fF from WL to SAE (model bench, extracted core): the preamp's input adds most of its capacitance only once the tail is on. Stop the clock high (precharge), which keeps the sense bias off. A read that follows the clock's restart is the slowest (see Results).
+Give wl_in 2.7 to 3.3 ns after the clock falls, and sae_in 0.2 ns after wl_in for 1.5 ns. The flow times the routed logic at the slow corner for a wl_in 2.7 ns after the clock falls. The rising clock that ends the access phase cuts SAE and registers q, so a wl_in later than 3.3 ns leaves sae_in's pulse unfinished when the clock rises. End a read's wl_in 0.2 ns after sae_in rises. The logic testbench and the CI checkerboard use these widths, with wl_in 2.7 ns after the clock falls. t_WS sets the split at SAE, the cell's read current over the capacitance of the bitline, the read mux and SL. It is chosen so that a cell 3 sigma below its mean read current gives at least 50 mV at SAE on the floating lines at the slowest crossing, ss at 1.62 V and 105 C with high passives. There a nominal cell (76.8 uA) gives 182 mV at SAE with t_WS of 0.2 ns, and the cell at mean less 3 sigma (55 uA) about 130 mV, scaled by its read current (access and bitcell benches at that crossing, `signoff sim crossings/crossings.toml`, extracted core), so the 50 mV that the sense row assumes is met 2.6 times over. The lines carry 72 to 74 fF from WL to SAE (model bench, extracted core): the preamp's input adds most of its capacitance only once the tail is on. Stop the clock high (precharge), which keeps the sense bias off. A read that follows the clock's restart is the slowest (see Results).
 
 Results
 -------
@@ -267,7 +267,7 @@ The offset is referred to the split at SAE, so A is the gain from that split to 
      -
      - 4.29
 
-The pair's threshold mismatch and the latch share the offset about equally, because the floating lines halve the split before the strobe. The run's sigma is 16 % under the budget, because the latch's sigma is under its 10 mV line. The offset meets the 6 mV row but not the 4 mV stretch row. The other corners are in the results table. With seed 4242 the sigma was 3.85 mV at tt over 50 samples and 3.83, 5.00, 5.59 and 3.88 mV at ff_hot, ss_cold, fs_cold and sf_hot over 40 (README names the run). The slow NMOS corners are the widest, because the first read's preamp gain is lowest there (A_eff 2.6 at fs_cold), so their margin to the 6 mV row is small, and both miss the plan's design target of 4.5 mV.
+The pair's threshold mismatch and the latch share the offset about equally, because the floating lines halve the split before the strobe. The run's sigma is 16 % under the budget, because the latch's sigma is under its 10 mV line. The offset meets the 6 mV row but not the 4 mV stretch row. The other corners are in the results table, run with WL 0.2 ns after PRE_B. With seed 4242 the sigma was 3.85 mV at tt over 50 samples and 3.83, 5.00, 5.59 and 3.88 mV at ff_hot, ss_cold, fs_cold and sf_hot over 40 (README names the run). The slow NMOS corners are the widest, because the first read's preamp gain is lowest there (A_eff 2.6 at fs_cold), so their margin to the 6 mV row is small, and both miss the plan's design target of 4.5 mV. At the least PRE_B-to-WL spacing of 100 ps the first read's gain is lower, and the sigma at fs_cold exceeds 6 mV. There A_eff fell from 2.61 to 2.42 and the sigma rose from 5.92 to 6.36 mV over CI's 40 samples (`signoff sim signoff/assaysense.toml offset` and `sense` at fs_cold on the sources of commit 30de69c, once as they are and once with PRE_B released 0.1 ns later in the sense bench and the offset bench's word-line time 0.1 ns after PRE_B, extracted core).
 
 .. figure:: offset_histogram.png
 

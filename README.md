@@ -46,7 +46,7 @@ One access takes one 10 ns cycle of `column_ctrl`'s clock (100 MHz). The pin lev
 |---|---|---|
 | Precharge | clock high, 5 ns | PRE_B low, RSEL_B of the column to be read low |
 | Release | 0 | PRE_B rises and the sense bias turns on |
-| Word line | set by wl_in, at least 2.7 for the routed logic at the slow corner | the selected WL rises, at least 100 ps after PRE_B at every corner |
+| Word line | set by wl_in, from 2.7 (the routed logic's timing at the slow corner) to 3.3, so that SAE ends before the clock rises | the selected WL rises, at least 100 ps after PRE_B at every corner |
 | Sense (read) | WL + t_WS, t_WS = 0.2 ns, set by sae_in | SAE rises for 1.5 ns, and the bias and tail turn off once the latch has decided |
 | Word line off (read) | WL + t_WS + 0.2 | WL falls with wl_in, 0.2 ns after SAE rises |
 | Write | from the write window's opening, one delay tap after the clock falls, to one tap after the clock rises | WE and WSEL of the selected column rise before WL and fall after it, DIN changes only while every WL is off, and no SAE pulse reaches the column |
@@ -72,7 +72,7 @@ The figures below were made by `.ci/run` on a clean clone of commit 078421e with
 | Worst setup slack of the routed logic | at least 0 ns | 0.517 ns | slow Liberty corner, 5 % derate |
 | Worst hold slack, output order at the pins included | at least 0 ns | 0.079 ns | fast Liberty corner (write select off before precharge on) |
 | Violations after detailed routing | 0 | 0 | |
-| Offset sigma at the other corners | at most 6 mV | 5.92 mV | worst of four corners (fs_cold), 40 samples each |
+| Offset sigma at the other corners | at most 6 mV | 5.92 mV | worst of four corners (fs_cold), 40 samples each, WL 0.2 ns after PRE_B |
 | Flip point with no mismatch | within 1 mV | -0.22 to -0.25 mV | five corners |
 | Model's split at SAE against the transistors | within 10 % | 6.63 % | worst of five corners (sf_hot) |
 | Model's SAE to DOUT at a 10 mV split against the transistors | within 10 % | 2.88 % | worst of five corners (fs_cold) |
@@ -126,7 +126,7 @@ The mismatch rows of the sense path were run again with seeds other than CI's, o
 | `signoff sim signoff/assaysense.toml offset --corner ss_cold --samples 40 --seed S`, seeds 4242 and 777, an earlier core and sense amplifier of this work | offset sigma at ss_cold | 4.99 and 4.44 mV, with 2 of 40 samples of seed 777 failing the 0.5 mV metastability window, which led to the 1.5 ns SAE pulse |
 | `make offset300`, signoff's default seed, commit 468e5ee | offset sigma, 300 samples at tt | 4.29 mV (mean -0.63 mV) |
 
-No sample of the runs on commit 468e5ee failed. A 50-sample estimate of sigma scatters by about 10 %. The stretch limit of 4 mV is met at tt with seed 4242 over 50 samples and missed over 300 samples with the default seed. The slow-NMOS corners fs_cold and ss_cold are the widest, 5.0 to 5.9 mV over the seeds run, inside the 6 mV row but over the plan's 4.5 mV design target: there the first read's preamp gain is lowest (A_eff 2.6 at fs_cold). A 10 um bias foot switch raised that gain to 3.7 at fs_cold (sense bench on a copy, extracted core) but added 0.046 pJ to the read, which already misses its limit, so it was not taken.
+No sample of the runs on commit 468e5ee failed. A 50-sample estimate of sigma scatters by about 10 %. The stretch limit of 4 mV is met at tt with seed 4242 over 50 samples and missed over 300 samples with the default seed. The slow-NMOS corners fs_cold and ss_cold are the widest, 5.0 to 5.9 mV over the seeds run with WL 0.2 ns after PRE_B, inside the 6 mV row but over the plan's 4.5 mV design target: there the first read's preamp gain is lowest (A_eff 2.6 at fs_cold). A 10 um bias foot switch raised that gain to 3.7 at fs_cold (sense bench on a copy, extracted core) but added 0.046 pJ to the read, which already misses its limit, so it was not taken.
 
 ### Crossings
 
