@@ -143,7 +143,7 @@ Give wl_in 2.7 to 3.3 ns after the clock falls, and sae_in 0.2 ns after wl_in fo
 Results
 -------
 
-Every row of the specification and every row of the project's own is judged by ``signoff run`` in CI at the five corners below. The table after them gives each row's worst value at each corner, from the CI run on a clean clone of commit 078421e, which ended SIGNOFF OPEN with the read energy as its only failing row, listed in signoff/pending. Rows with mismatch give the statistic of their samples, and the bitcell rows the mean less 3 sigma. Rows at one corner are the specification's typical rows, the mismatch rows at their tightest corners, and the logic and flow rows, which no transistor corner bears on.
+Every row of the specification and every row of the project's own is judged by ``signoff run`` in CI at the five corners below. The table after them gives each row's worst value at each corner, from the CI run on a clean clone of commit b4cc0bb, which gave the same figures as the run on commit 078421e and ended SIGNOFF OPEN with the read energy as its only failing row, listed in signoff/pending. Rows with mismatch give the statistic of their samples, and the bitcell rows the mean less 3 sigma. Rows at one corner are the specification's typical rows, the mismatch rows at their tightest corners, and the logic and flow rows, which no transistor corner bears on.
 
 .. list-table::
    :header-rows: 1
@@ -267,7 +267,7 @@ The offset is referred to the split at SAE, so A is the gain from that split to 
      -
      - 4.29
 
-The pair's threshold mismatch and the latch share the offset about equally, because the floating lines halve the split before the strobe. The run's sigma is 16 % under the budget, because the latch's sigma is under its 10 mV line. The offset meets the 6 mV row but not the 4 mV stretch row. The other corners are in the results table, run with WL 0.2 ns after PRE_B. With seed 4242 the sigma was 3.85 mV at tt over 50 samples and 3.83, 5.00, 5.59 and 3.88 mV at ff_hot, ss_cold, fs_cold and sf_hot over 40 (README names the run). The slow NMOS corners are the widest, because the first read's preamp gain is lowest there (A_eff 2.6 at fs_cold), so their margin to the 6 mV row is small, and both miss the plan's design target of 4.5 mV. At the least PRE_B-to-WL spacing of 100 ps the first read's gain is lower, and the sigma at fs_cold exceeds 6 mV. There A_eff fell from 2.61 to 2.42 and the sigma rose from 5.92 to 6.36 mV over CI's 40 samples (`signoff sim signoff/assaysense.toml offset` and `sense` at fs_cold on the sources of commit 30de69c, once as they are and once with PRE_B released 0.1 ns later in the sense bench and the offset bench's word-line time 0.1 ns after PRE_B, extracted core).
+The pair's threshold mismatch and the latch share the offset about equally, because the floating lines halve the split before the strobe. The run's sigma is 16 % under the budget, because the latch's sigma is under its 10 mV line. The offset meets the 6 mV row but not the 4 mV stretch row. The other corners are in the results table, run with WL 0.2 ns after PRE_B. With seed 4242 the sigma was 3.85 mV at tt over 50 samples and 3.83, 5.00, 5.59 and 3.88 mV at ff_hot, ss_cold, fs_cold and sf_hot over 40 (README names the run). The slow NMOS corners are the widest, because the first read's preamp gain is lowest there (A_eff 2.6 at fs_cold), so their margin to the 6 mV row is small, and both miss the plan's design target of 4.5 mV. At the least PRE_B-to-WL spacing of 100 ps the first read's gain is lower, and the sigma at fs_cold exceeds 6 mV: A_eff 2.42 against 2.61 at 0.2 ns, and 6.36 mV against 5.92 mV over CI's 40 samples (sense and offset benches at fs_cold on the sources of commit 30de69c with WL 0.1 ns after PRE_B, extracted core).
 
 .. figure:: offset_histogram.png
 
