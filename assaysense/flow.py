@@ -23,10 +23,6 @@ REPORTS = WORK / "reports" / STAGE
 CORNERS = ("slow", "fast")
 DELAY_CELLS = ("u_delay1", "u_delay2")
 
-# The flow's budget on two cores, and the timing script's
-FLOW_TIMEOUT_S = 1200
-TIMING_TIMEOUT_S = 300
-
 TIMING_LINE = re.compile(r"^(setup|hold) (\w+) (-?[0-9.]+)$")
 ORDER_LINE = re.compile(r"^order (\w+) (\w+) (-?[0-9.]+)$")
 PIN_ORDER_LINE = re.compile(r"^pin_order (\w+) (\w+) (-?[0-9.]+) (\w+):(rise|fall|either) (\w+):(rise|fall|either)$")
@@ -251,14 +247,12 @@ def figures(setup, hold, order, violations):
     return result
 
 
-def run(command, log, timeout, env=None):
+def run(command, log, env=None):
+    """Run one step to its end, with no wall-clock limit of its own; signoff's
+    limit on the whole bench is the one bound."""
     print(f"flow: {' '.join(str(part) for part in command)} > {log}", file=sys.stderr)
     with open(log, "w") as out:
-        try:
-            done = subprocess.run(command, cwd=ROOT, stdout=out, stderr=subprocess.STDOUT,
-                                  timeout=timeout, env=env)
-        except subprocess.TimeoutExpired:
-            raise FlowError(f"{command[0]} ran past {timeout} s, see {log}") from None
+        done = subprocess.run(command, cwd=ROOT, stdout=out, stderr=subprocess.STDOUT, env=env)
     if done.returncode != 0:
         raise FlowError(f"{command[0]} exited with {done.returncode}, see {log}")
 
@@ -285,7 +279,7 @@ def main(argv=None):
             for part in ("logs", "objects", "reports", "results"):
                 shutil.rmtree(WORK / part, ignore_errors=True)
             start = time.monotonic()
-            run([ROOT / "flow/run.sh"], folder / "flow.log", FLOW_TIMEOUT_S)
+            run([ROOT / "flow/run.sh"], folder / "flow.log")
             result["flow_s"] = time.monotonic() - start
         for name in ("6_final.odb", "6_final.spef", "6_final.v"):
             if not (RESULTS / name).is_file():
@@ -297,7 +291,7 @@ def main(argv=None):
                    DESIGN_ODB=str(RESULTS / "6_final.odb"),
                    DESIGN_SPEF=str(RESULTS / "6_final.spef"))
         run(["openroad", "-no_init", "-exit", "-threads", "1", "flow/timing.tcl"],
-            folder / "timing.log", TIMING_TIMEOUT_S, env)
+            folder / "timing.log", env)
 
         setup, hold, order = parse_timing(read(report), pin_delays(os.environ.get("PDK_ROOT", "")))
         violations = parse_route(read(LOGS / "5_2_route.json"), read(LOGS / "5_2_route.log"))

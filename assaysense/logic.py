@@ -28,8 +28,6 @@ SDF = {
     "slow": ROOT / "build/logic/column_ctrl_ss_n40C_1v60.sdf",
 }
 
-RUN_TIMEOUT_S = 120
-
 FIGURE = re.compile(r"^(\w+) = (-?\d+)$")
 SEPARATION = re.compile(r"^least_pre_to_wl_ns = (-?[0-9.]+)$", re.MULTILINE)
 
@@ -76,12 +74,11 @@ def check_run(text, returncode, label):
 
 
 def run(command, log, label):
+    """Run one step to its end. No step has a wall-clock limit of its own, as a
+    loaded or smaller machine runs it slower; signoff's limit on the whole
+    bench is the one bound."""
     print(f"logic: {label}: {' '.join(str(part) for part in command)}", file=sys.stderr)
-    try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
-                              timeout=RUN_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise LogicError(f"{label}: ran past {RUN_TIMEOUT_S} s") from None
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
     return text, done.returncode

@@ -941,9 +941,8 @@ def run_deck(setup, name, text):
     print(f"model: running {deck.name}", file=sys.stderr, flush=True)
     try:
         result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=setup.folder,
-                                stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True,
-                                timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as error:
+                                stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    except OSError as error:
         raise ModelError(f"{deck.name}: ngspice did not run ({error})") from None
     if result.returncode != 0:
         raise ModelError(f"{deck.name}: ngspice exited with {result.returncode}, see {log}")
@@ -1005,7 +1004,7 @@ def replay(setup, parameters, wave, vdd, name="replay", drops=()):
     arguments = [f"+{parameter}={parameters[parameter]:.6g}" for parameter in PARAMETERS]
     command = ["vvp", "-n", str(binary), f"+cells={cells}", f"+events={events}",
                f"+stop_ns={wave.end * 1e9:.3f}"] + extra + arguments
-    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(command, capture_output=True, text=True)
     (setup.folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise ModelError(f"vvp exited with {result.returncode}: "

@@ -295,7 +295,7 @@ class ModelReads:
         result = subprocess.run(["vvp", "-n", str(self.binary), f"+cells={self.cells}",
                                  f"+events={events}", f"+stop_ns={self.stop_ns:g}"]
                                 + model_arguments(parameters, flip_mv),
-                                capture_output=True, text=True, timeout=60)
+                                capture_output=True, text=True)
         if result.returncode != 0:
             raise DatasheetError(f"vvp: {(result.stdout + result.stderr).strip()[-300:]}")
         if f"events {len(edges)}" not in result.stdout:

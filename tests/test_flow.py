@@ -193,7 +193,7 @@ def order_report(tmp_path, netlist):
     env = dict(os.environ, TIMING_REPORT=str(report), NETLIST=str(netlist))
     env.pop("DESIGN_ODB", None)
     done = subprocess.run(["sta", "-no_init", "-exit", "flow/timing.tcl"], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     return report.read_text()
 
@@ -201,7 +201,7 @@ def order_report(tmp_path, netlist):
 @pytest.fixture(scope="module")
 def netlist():
     print("test_flow: make logic")
-    subprocess.run(["make", "-s", "logic"], cwd=ROOT, check=True, timeout=300)
+    subprocess.run(["make", "-s", "logic"], cwd=ROOT, check=True)
     return ROOT / "build/logic/column_ctrl_synth.v"
 
 

@@ -1,5 +1,7 @@
 """Logic bench output parsing"""
 
+import subprocess
+
 import pytest
 
 from assaysense import logic
@@ -61,3 +63,19 @@ def test_plusargs(tmp_path):
     empty.write_text("")
     with pytest.raises(logic.LogicError):
         logic.read_plusargs(empty)
+
+
+def test_steps_have_no_wall_clock_limit(tmp_path, monkeypatch):
+    # A step runs to its end however loaded the machine is; signoff's limit on
+    # the whole bench is the one bound
+    options = {}
+
+    def fake_run(command, **given):
+        options.update(given)
+        return subprocess.CompletedProcess(command, 0, "done\n", "")
+
+    monkeypatch.setattr(logic.subprocess, "run", fake_run)
+    text, code = logic.run(["vvp", "-n", "bench.vvp"], tmp_path / "step.log", "step")
+    assert (text, code) == ("done\n", 0)
+    assert "timeout" not in options
+    assert (tmp_path / "step.log").read_text() == "done\n"

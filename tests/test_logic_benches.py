@@ -26,9 +26,8 @@ def simulate(tmp_path, rtl, bench, *arguments):
     sources = [KIT / "primitives.v", KIT / "sky130_fd_sc_hd.v", rtl, *model, bench]
     print(f"test_logic_benches: compile {bench.name} around {rtl.name}")
     subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", program,
-                    *sources], check=True, capture_output=True, timeout=120)
-    done = subprocess.run(["vvp", "-n", program, *arguments], capture_output=True, text=True,
-                          timeout=120)
+                    *sources], check=True, capture_output=True)
+    done = subprocess.run(["vvp", "-n", program, *arguments], capture_output=True, text=True)
     logic.check_run(done.stdout + done.stderr, done.returncode, bench.name)
     return done.stdout
 

@@ -393,7 +393,7 @@ def replay(tmp_path, events, parameters=PARAMETERS, cells=None, stop_ns=30.0, dr
             f"{t:.4f} {side} {volts:.6e}\n" for t, side, volts in drops)
         (tmp_path / "drops.txt").write_text("# test drops\n" + text)
         command.append(f"+drops={tmp_path / 'drops.txt'}")
-    return subprocess.run(command, capture_output=True, text=True, timeout=60)
+    return subprocess.run(command, capture_output=True, text=True)
 
 
 PIN = {pin: index for index, pin in enumerate(stimulus.CONTROLS)}
@@ -811,7 +811,7 @@ def test_replay_stops_without_drops_file(tmp_path):
     events = [e for e in read_events(0.0, 5, 0) if e[1] != PIN["WL5"]]
     result = replay(tmp_path, events, drops=[])
     (tmp_path / "drops.txt").unlink()
-    result = subprocess.run(result.args, capture_output=True, text=True, timeout=60)
+    result = subprocess.run(result.args, capture_output=True, text=True)
     assert result.returncode != 0 and "cannot open" in result.stdout + result.stderr
 
 

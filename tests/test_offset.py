@@ -800,7 +800,7 @@ def signoff_environment(tmp_path, header, netlist):
 def run_command(tmp_path, header, netlist):
     return subprocess.run([sys.executable, "-m", "assaysense.offset"], cwd=ROOT,
                           env=signoff_environment(tmp_path, header, netlist),
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 def test_command_fails_without_sense_amp(tmp_path, monkeypatch, capsys):
@@ -823,7 +823,7 @@ def test_missing_environment_fails():
     environment = {key: value for key, value in os.environ.items()
                    if not key.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, "-m", "assaysense.offset"], cwd=ROOT,
-                            env=environment, capture_output=True, text=True, timeout=60)
+                            env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_HEADER is not set" in result.stderr
     assert "vos_mv" not in result.stdout
