@@ -55,7 +55,7 @@ PRE_B falls only after the word line has fallen. A reset holds the column in pre
 
 ## Results
 
-The figures below were made by `.ci/run` on a clean clone of commit 078421e with an empty HOME, unless a table names another run. It took 29.5 minutes on 8 cores and ended SIGNOFF OPEN for `signoff/assaysense.toml`, with the read energy the only failing item (it stands in `signoff/pending`), and SIGNOFF PASS for `signoff/sense_core.toml`. In every run the sense core is its extracted layout and every other cell its schematic, with the column's estimated wire loads and the kit's models in ngspice. The model rows compare `column_model` with those transistors. The logic rows come from `column_ctrl`'s RTL and its synthesized netlist in Icarus, and the flow rows from its routed netlist. A second such run on commit e7aee4b, after the documents were written, took 25.9 minutes and gave the same verdicts and the same figures in every row. A third, on commit b4cc0bb, which changed documents and one row's description, took 38.2 minutes and gave the same again. Those clones had no `../shared`, so their lock check was not applicable; `signoff lock` in the checkout passes.
+The figures below were made by `.ci/run` on a clean clone of commit 078421e with an empty HOME, unless a table names another run. It took 29.5 minutes on 8 cores and ended SIGNOFF OPEN for `signoff/assaysense.toml`, with the read energy the only failing item (it stands in `signoff/pending`), and SIGNOFF PASS for `signoff/sense_core.toml`. In every run the sense core is its extracted layout and every other cell its schematic, with the column's estimated wire loads and the kit's models in ngspice. The model rows compare `column_model` with those transistors. The logic rows come from `column_ctrl`'s RTL and its synthesized netlist in Icarus, and the flow rows from its routed netlist. A second such run on commit e7aee4b, after the documents were written, took 25.9 minutes and gave the same verdicts and the same figures in every row. A third, on commit b4cc0bb, which changed documents and one row's description, took 38.2 minutes and gave the same again. A fourth, on commit 9e8e3a0, which took the wall-clock limits out of the project's own bench commands and tests, ran on two cores of this 8-core machine (`taskset -c 0,1`) and gave the same verdicts, the same figures in every row of `signoff/assaysense.toml`, and all three planted faults of `signoff/assaysense.toml` caught. It took 149.1 minutes and 294 CPU-minutes, which is over the 120 minutes that a CI run has on a two-core machine; by the times of their run folders, the 210 offset and 200 sense runs with mismatch took about 115 of those minutes. Those clones had no `../shared`, so their lock check was not applicable; `signoff lock` in the checkout passes.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
